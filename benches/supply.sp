@@ -1,0 +1,70 @@
+todtap supply sensitivity, launch and chain in range A
+
+* One clock edge runs through the launch block and the chain at 1.08 V and
+* again at 1.32 V. The chain is loaded by the tree, as in the macro.
+
+.param supply=1.08
+vdd vdd 0 {supply}
+iref 0 iref_pin 20u
+rref iref_pin 0 1meg
+
+* one rising clock edge at 1 ns
+vclk clk_src 0 pwl(0 0 1n 0 1.1n {supply})
+xclk clk clk_src vdd 0 sg13g2_buf_4
+
+vrange range_src 0 0
+xrange range_b range_src vdd 0 sg13g2_buf_4
+vmode mode_src 0 0
+xmode cal_mode mode_src vdd 0 sg13g2_buf_4
+vsel sel_src 0 0
+xsel0 sel0 sel_src vdd 0 sg13g2_buf_4
+xsel1 sel1 sel_src vdd 0 sg13g2_buf_4
+xsel2 sel2 sel_src vdd 0 sg13g2_buf_4
+xsel3 sel3 sel_src vdd 0 sg13g2_buf_4
+xsel4 sel4 sel_src vdd 0 sg13g2_buf_4
+xsel5 sel5 sel_src vdd 0 sg13g2_buf_4
+
+xbias iref_pin range_b vbp vdd 0 bias
+* A starting guess for the bias rails. Without it the operating point can
+* fail at ff and -40 C, where the starved nodes have almost no conductance.
+.nodeset v(iref_pin)=0.7 v(vbp)=0.4
+xlaunch clk cal_mode launch launch_ref vdd 0 launch
+* estimated wire loads, as in the macro
+cwire_launch launch 0 5f
+cwire_launch_ref launch_ref 0 5f
+xchain launch iref_pin vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 
++ tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 
++ tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 
++ tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 
++ tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 
++ tap57 tap58 tap59 tap60 tap61 tap62 tap63 vdd 0 delay_chain
+xtree tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 
++ tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 
++ tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 
++ tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 
++ tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 
++ tap61 tap62 tap63 sel0 sel1 sel2 sel3 sel4 sel5 mux_out vdd 0 tap_tree
+xout mux_out edge_out vdd 0 out_buffer
+cload edge_out 0 30f
+
+.control
+set num_threads=1
+save v(clk) v(tap63)
+
+* delay from the clk pin to tap 63 at each supply end
+tran 20p 30n
+meas tran low_supply trig v(clk) val=0.54 rise=1 targ v(tap63) val=0.54 rise=1
+alterparam supply=1.32
+reset
+tran 20p 30n
+meas tran high_supply trig v(clk) val=0.66 rise=1 targ v(tap63) val=0.66 rise=1
+
+let tap63_low_ns = low_supply*1e9
+let tap63_high_ns = high_supply*1e9
+let tap63_change_pct = 100*abs(low_supply - high_supply)/(0.5*(low_supply + high_supply))
+echo "tap63_low_ns = $&tap63_low_ns"
+echo "tap63_high_ns = $&tap63_high_ns"
+echo "tap63_change_pct = $&tap63_change_pct"
+rusage all
+.endc
+.end

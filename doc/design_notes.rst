@@ -1,0 +1,112 @@
+Design notes
+============
+
+Each entry is a failure met while designing todtap, with its cause and the
+fix. Figures are from schematic simulations at the corner named.
+
+Unstarved share of the cell delay
+---------------------------------
+
+Failure: a chain of eight cells (tt, 1.2 V) stepped 263 ps at a mirror
+ratio of 5.5 and 345 ps at half the current, a ratio of 1.3 where the plan
+expects 1.9 or more. Making the switches wider made the chain slower.
+
+Cause: the load of each node is mostly the gates of the next stage's
+switches, so the switch resistance times that load is a fixed time that
+sizing cannot reduce. The same chain with the starve devices fully on
+stepped 92 to 135 ps per cell, about the step the plan asks for. With
+sg13_lv thresholds near 0.5 V, a switch driven by a starved ramp conducts
+little until its gate is past mid-swing.
+
+Fix: the switches are kept small (NMOS 0.5 um, PMOS 1 um) and the starve
+devices sit at the rails. The range-A current is set as low as range B
+allows: range B must still span 10.4 ns at ff and 1.32 V with half of it.
+The result is a longer range-A span (about 12 ns at tt) and a span ratio
+near 1.3. The range-A step at ss misses the stretch row.
+
+Rise and fall spans differed
+----------------------------
+
+Failure: at ff, -40 C and 1.32 V, the rising edge crossed 64 cells up to
+270 ps faster than the falling edge, which would move the duty cycle at
+code 63 by over 5%.
+
+Cause: the inner node of each cell carried one tap-buffer load and each tap
+carried a tap-buffer load and a wire. A rising edge passes an N-starved
+inner node and a P-starved tap, a falling edge the reverse, so unequal
+loads turn any N to P current difference into a rise-fall difference.
+
+Fix: the inner node carries the same tap-buffer load and an equal wire stub.
+The rise and fall spans then agree within 5 ps at every corner tried.
+
+Mirror ratio and N to P balance
+-------------------------------
+
+Failure: the starve current was 77 uA where the mirror ratio promised
+100 uA, and the range B to range A ratio was 0.6.
+
+Cause: the reference diode was one narrow device and the starve device one
+wide device, so narrow-width effects differed. Measured through a chain
+inverter, the current was also limited by the switch.
+
+Fix: the starve devices are folded into fingers close to the diode's width.
+The bias bench measures the mirror's own output, the starve device with its
+drain at vdd/2, and reports ratios of 0.51 (N) and 0.57 (P) at tt.
+
+The P current in range A stays about 9% under the N current at tt, and
+about 19% under at ss, 125 C and 1.08 V, because the NMOS branch into the
+PMOS diode works at a lower drain voltage than the reference diode and
+runs short of headroom at the higher current. The trim of the PMOS diode
+matches N and P in range B. Duty cycle does not depend on this balance
+(see above).
+
+Operating point at ff and -40 C
+-------------------------------
+
+Failure: the operating point of bias and chain in range B at ff, -40 C and
+1.32 V failed with "timestep too small" on the reference node.
+
+Cause: the starved internal nodes have almost no conductance at -40 C, and
+the solver did not find the bias rails from its default start.
+
+Fix: every bench that holds the bias has a .nodeset on vbn and vbp. The
+solution is still the circuit's own operating point.
+
+Bias settling
+-------------
+
+Failure: the first bias bench, with 400 ns between range changes, showed
+vbp still moving by 13 mV at the end of a segment.
+
+Cause: vbp carries the gates of every PMOS starve device (about 5 pF with
+the decoupling), and the PMOS diode's transconductance at 20 uA gives a time
+constant near 70 ns.
+
+Fix: none in the circuit. The bench segments are 600 ns long, and the
+settling time (about 0.53 us at tt to 0.5 mV) is the wait the datasheet
+gives before cal_start after a range change.
+
+Arbiter decision sampled too early
+----------------------------------
+
+Failure: with the data edge 20 ps ahead of the reference edge, the arbiter
+reported the reference first.
+
+Cause: the decision flip-flop was clocked through four plain inverters
+after the reference edge, sooner than the grant passed the mutex, its
+filter and the buffer.
+
+Fix: the capture delay uses four long-channel inverters. The arbiter core
+then decides correctly for 1 ps of lead either way at tt, ss, ff and
+ss_cold.
+
+CPU time from ngspice
+---------------------
+
+Failure: ``rusage totaltime`` printed nothing in the sign-off runs.
+
+Cause: with a ``save`` list in the deck, ngspice 45 did not print that
+line, while ``rusage all`` did.
+
+Fix: every deck ends with ``rusage all``, and a script reads the analysis
+time from the log.

@@ -1,0 +1,156 @@
+# Delay line linearity
+
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
+set taps 64
+
+# Values closer than this, in LSB, count as a tie, so rounding in the
+# crossing times cannot move the worst code.
+set tie 1e-9
+
+# Take the chosen rising edge at every tap
+proc tap_times {name vdd edge} {
+    global taps
+    set wave [wave::load $name]
+    set times [dict get $wave times]
+    set result {}
+    for {set k 0} {$k < $taps} {incr k} {
+        set rises [wave::rises $times [wave::signal $wave tap$k] [expr {$vdd / 2}]]
+        if {[llength $rises] < $edge} {
+            wave::fail "[dict get $wave path]: tap$k has [llength $rises] rising edges, edge $edge is needed"
+        }
+        lappend result [lindex $rises $edge-1]
+    }
+    return $result
+}
+
+# Compute the end-point average step
+proc step {where times} {
+    set lsb [expr {([lindex $times end] - [lindex $times 0]) / ([llength $times] - 1)}]
+    if {$lsb <= 0} {
+        wave::fail "$where: tap63 is not later than tap0, so the step is not positive"
+    }
+    return $lsb
+}
+
+# Find the largest |INL| against the end-point line
+# Ties go to the lower code.
+proc inl {times lsb} {
+    global tie
+    set worst 0.0
+    set worst_code 0
+    set first [lindex $times 0]
+    set k 0
+    foreach time $times {
+        set error [expr {abs(($time - $first) / $lsb - $k)}]
+        if {$error > $worst + $tie} {
+            set worst $error
+            set worst_code $k
+        }
+        incr k
+    }
+    return [list $worst $worst_code]
+}
+
+# Find the largest |DNL|
+# A tap that crosses before the one ahead of it gives a step of zero or less,
+# which shows as a DNL of -1 or below and is reported, not refused. Ties go
+# to the lower code.
+proc dnl {times lsb} {
+    global tie
+    set worst 0.0
+    set worst_code 1
+    for {set k 1} {$k < [llength $times]} {incr k} {
+        set error [expr {abs(([lindex $times $k] - [lindex $times $k-1]) / $lsb - 1)}]
+        if {$error > $worst + $tie} {
+            set worst $error
+            set worst_code $k
+        }
+    }
+    return [list $worst $worst_code]
+}
+
+# Read the tree delays, one code and delay a line
+proc tree_delays {name} {
+    global taps
+    lassign [wave::read_text $name] path text
+    wave::note "reading $path"
+    set delays [dict create]
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2} {
+            wave::fail "$path: line $line_number has [llength $fields] fields, expected 'code delay_seconds'"
+        }
+        lassign $fields code delay
+        set code [wave::parse_count $code "$path: line $line_number: code"]
+        set delay [wave::parse_number $delay "$path: line $line_number: delay"]
+        if {$code >= $taps} {
+            wave::fail "$path: line $line_number: code $code is out of range 0 to [expr {$taps - 1}]"
+        }
+        if {[dict exists $delays $code]} {
+            wave::fail "$path: line $line_number: code $code appears twice"
+        }
+        dict set delays $code $delay
+    }
+    for {set k 0} {$k < $taps} {incr k} {
+        if {![dict exists $delays $k]} {
+            wave::fail "$path: no delay for code $k"
+        }
+    }
+    return [lmap k [lsort -integer [dict keys $delays]] {dict get $delays $k}]
+}
+
+proc main {arguments} {
+    lassign [wave::arguments $arguments {-vdd -edge -tree_delays}] options files
+    if {[llength $files] < 1 || [llength $files] > 2} {
+        wave::fail "usage: linearity.tcl \[-vdd V\] \[-edge N\] \[-tree_delays FILE\] TAPS \[TAPS_OTHER\]"
+    }
+    set vdd [wave::vdd $options]
+    set edge 2
+    if {[dict exists $options -edge]} {
+        set edge [wave::parse_count [dict get $options -edge] "-edge"]
+        if {$edge < 1} {
+            wave::fail "-edge counts from 1"
+        }
+    }
+
+    # measure the chain at the taps
+    set name [lindex $files 0]
+    set times [tap_times $name $vdd $edge]
+    set lsb [step $name $times]
+    lassign [dnl $times $lsb] dnl_max dnl_code
+    lassign [inl $times $lsb] inl_max inl_code
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    set figures [list \
+        span_ns [expr {$span * 1e9}] \
+        step_ps [expr {$lsb * 1e12}] \
+        dnl_max_lsb $dnl_max \
+        dnl_worst_code $dnl_code \
+        inl_max_lsb $inl_max \
+        inl_worst_code $inl_code]
+
+    # compare the span with the other range
+    if {[llength $files] == 2} {
+        set other [lindex $files 1]
+        set other_times [tap_times $other $vdd $edge]
+        step $other $other_times
+        set other_span [expr {[lindex $other_times end] - [lindex $other_times 0]}]
+        lappend figures span_ratio [expr {$span / $other_span}]
+    }
+
+    # measure INL at the tree output
+    if {[dict exists $options -tree_delays]} {
+        set delays [tree_delays [dict get $options -tree_delays]]
+        set output_times [lmap time $times delay $delays {expr {$time + $delay}}]
+        set output_lsb [step "tree output" $output_times]
+        lappend figures inl_mux_max_lsb [lindex [inl $output_times $output_lsb] 0]
+    }
+    return $figures
+}
+
+wave::run main $argv

@@ -1,0 +1,220 @@
+# Delay line linearity
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# Taps file with two rising edges at every tap
+# Edge 1 steps by 50 ps and the falling edge between by 30 ps, so taking
+# the wrong edge shows in the step. Edge 2 steps by step_ps, moved by the
+# per-tap offsets in ps. Columns go in reverse order behind an instance
+# prefix. Taps named in skip are left out, and taps in single have edge 1 only.
+proc taps_file {name {offsets {}} {step_ps 100} {skip {}} {single {}}} {
+    set signals [list v(xdut.vbn) [level 0.5]]
+    for {set k 63} {$k >= 0} {incr k -1} {
+        if {$k in $skip} {
+            continue
+        }
+        set offset [expr {[dict exists $offsets $k] ? [dict get $offsets $k] : 0}]
+        set edges [list [list [expr {1e-9 + $k * 50e-12}] [expr {4.5e-9 + $k * 30e-12}]]]
+        if {$k ni $single} {
+            lappend edges [list [expr {7e-9 + ($k * $step_ps + $offset) * 1e-12}] ""]
+        }
+        lappend signals v(xdut.tap$k) [pulses $edges]
+    }
+    return [write_wave $name 21e-9 $signals]
+}
+
+# Known answers
+test linearity-1.1 {even 100 ps step} -setup {
+    taps_file even.txt
+} -body {
+    figures [run linearity even.txt]
+} -match figures -result {span_ns 6.3 step_ps 100 dnl_max_lsb 0 dnl_worst_code * inl_max_lsb 0 inl_worst_code *}
+
+test linearity-1.2 {tap 20 late by 40 ps and tap 21 by 10 ps} -setup {
+    taps_file late.txt {20 40 21 10}
+} -body {
+    figures [run linearity {-vdd 1.2 late.txt}]
+} -match figures -result {span_ns 6.3 step_ps 100 dnl_max_lsb 0.4 dnl_worst_code 20 inl_max_lsb 0.4 inl_worst_code 20}
+
+test linearity-1.3 {one tap 40 ps late ties DNL at two codes, the lower is reported} -setup {
+    taps_file one_late.txt {20 40}
+} -body {
+    figures [run linearity {one_late.txt}]
+} -match figures -result {span_ns 6.3 step_ps 100 dnl_max_lsb 0.4 dnl_worst_code 20 inl_max_lsb 0.4 inl_worst_code 20}
+
+test linearity-1.4 {tap 30 early gives the largest magnitude, not the largest value} -setup {
+    taps_file early.txt {30 -45 31 -10}
+} -body {
+    figures [run linearity {early.txt}]
+} -match figures -result {span_ns 6.3 step_ps 100 dnl_max_lsb 0.45 dnl_worst_code 30 inl_max_lsb 0.45 inl_worst_code 30}
+
+test linearity-1.5 {tap 63 late moves the end-point step} -setup {
+    taps_file end.txt {63 63}
+} -body {
+    figures [run linearity {end.txt}]
+} -match figures -result {span_ns 6.363 step_ps 101 dnl_max_lsb 0.6138614 dnl_worst_code 63 inl_max_lsb 0.6138614 inl_worst_code 62}
+
+test linearity-1.6 {-edge 1 takes the first rising edge} -setup {
+    taps_file even.txt
+} -body {
+    figures [run linearity {-edge 1 even.txt}]
+} -match figures -result {span_ns 3.15 step_ps 50 dnl_max_lsb 0 dnl_worst_code * inl_max_lsb 0 inl_worst_code *}
+
+test linearity-1.7 {taps out of order give a DNL beyond 1 and no error} -setup {
+    taps_file order.txt {40 -150 41 -20}
+} -body {
+    figures [run linearity {order.txt}]
+} -match figures -result {span_ns 6.3 step_ps 100 dnl_max_lsb 1.5 dnl_worst_code 40 inl_max_lsb 1.5 inl_worst_code 40}
+
+test linearity-1.8 {the threshold follows the supply} -setup {
+    taps_file even.txt
+} -body {
+    failure [run linearity {-vdd 2.6 even.txt}]
+} -match glob -result {error: *even.txt: tap0 has 0 rising edges, edge 2 is needed}
+
+# Worst first and worst last
+test linearity-2.1 {worst tap first} -setup {
+    taps_file first.txt {10 40 11 10 50 20 51 5}
+} -body {
+    figures [run linearity {first.txt}]
+} -match figures -result {span_ns 6.3 step_ps 100 dnl_max_lsb 0.4 dnl_worst_code 10 inl_max_lsb 0.4 inl_worst_code 10}
+
+test linearity-2.2 {worst tap last} -setup {
+    taps_file last.txt {10 20 11 5 50 40 51 10}
+} -body {
+    figures [run linearity {last.txt}]
+} -match figures -result {span_ns 6.3 step_ps 100 dnl_max_lsb 0.4 dnl_worst_code 50 inl_max_lsb 0.4 inl_worst_code 50}
+
+# Span ratio
+test linearity-3.1 {span against a range with twice the step} -setup {
+    taps_file even.txt
+    taps_file double.txt {} 200
+} -body {
+    figures [run linearity {even.txt double.txt}]
+} -match figures -result {span_ns 6.3 step_ps 100 dnl_max_lsb 0 dnl_worst_code * inl_max_lsb 0 inl_worst_code * span_ratio 0.5}
+
+test linearity-3.2 {the other range is checked like the first} -setup {
+    taps_file even.txt
+    taps_file fewer.txt {} 200 {} {12}
+} -body {
+    failure [run linearity {even.txt fewer.txt}]
+} -match glob -result {error: *fewer.txt: tap12 has 1 rising edges, edge 2 is needed}
+
+# Tree output
+# The chain is even, tree paths are 500 ps, code 7 is 30 ps slower and
+# code 63 is 63 ps slower, so the end-point step at the tree output is 101 ps.
+proc delays_file {name lines} {
+    global scratch
+    set channel [open [file join $scratch $name] w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $name
+}
+proc tree_delays {} {
+    set lines {}
+    for {set k 63} {$k >= 0} {incr k -1} {
+        set delay [expr {500e-12 + ($k == 7 ? 30e-12 : 0) + ($k == 63 ? 63e-12 : 0)}]
+        lappend lines [format "%d %.6e" $k $delay]
+    }
+    return $lines
+}
+
+test linearity-4.1 {INL at the tree output uses its own end points} -setup {
+    taps_file even.txt
+    delays_file tree.txt [tree_delays]
+} -body {
+    figures [run linearity {-tree_delays tree.txt even.txt}]
+} -match figures -result {span_ns 6.3 step_ps 100 dnl_max_lsb 0 dnl_worst_code * inl_max_lsb 0 inl_worst_code * inl_mux_max_lsb 0.6138614}
+
+test linearity-4.2 {tree delays with a code missing} -setup {
+    taps_file even.txt
+    delays_file tree.txt [lsearch -all -inline -not [tree_delays] {17 *}]
+} -body {
+    failure [run linearity {-tree_delays tree.txt even.txt}]
+} -match glob -result {error: *tree.txt: no delay for code 17}
+
+test linearity-4.3 {tree delays with a code twice} -setup {
+    taps_file even.txt
+    delays_file tree.txt [concat [tree_delays] {{5 1e-10}}]
+} -body {
+    failure [run linearity {-tree_delays tree.txt even.txt}]
+} -match glob -result {error: *tree.txt: line 65: code 5 appears twice}
+
+test linearity-4.4 {tree delays with a code out of range} -setup {
+    taps_file even.txt
+    delays_file tree.txt [concat [tree_delays] {{64 1e-10}}]
+} -body {
+    failure [run linearity {-tree_delays tree.txt even.txt}]
+} -match glob -result {error: *tree.txt: line 65: code 64 is out of range 0 to 63}
+
+test linearity-4.5 {tree delays with a garbled delay} -setup {
+    taps_file even.txt
+    delays_file tree.txt [lreplace [tree_delays] 3 3 {60 5.0e-1O}]
+} -body {
+    failure [run linearity {-tree_delays tree.txt even.txt}]
+} -match glob -result {error: *tree.txt: line 4: delay must be a number, got '5.0e-1O'}
+
+test linearity-4.6 {tree delays with a third field} -setup {
+    taps_file even.txt
+    delays_file tree.txt [lreplace [tree_delays] 0 0 {63 5e-10 ps}]
+} -body {
+    failure [run linearity {-tree_delays tree.txt even.txt}]
+} -match glob -result {error: *tree.txt: line 1 has 3 fields, expected 'code delay_seconds'}
+
+test linearity-4.7 {tree delays file missing} -setup {
+    taps_file even.txt
+} -body {
+    failure [run linearity {-tree_delays nothing.txt even.txt}]
+} -match glob -result {error: *nothing.txt: no such file}
+
+# Bad inputs
+test linearity-5.1 {missing taps file} -body {
+    failure [run linearity {absent.txt}]
+} -match glob -result {error: *absent.txt: no such file}
+
+test linearity-5.2 {missing tap signal} -setup {
+    taps_file gap.txt {} 100 {37}
+} -body {
+    failure [run linearity {gap.txt}]
+} -match glob -result {error: *gap.txt: no signal tap37 in the header}
+
+test linearity-5.3 {garbled taps file} -setup {
+    taps_file even.txt
+    garble even.txt garbled.txt 40 12 1.2.3e-01
+} -body {
+    failure [run linearity {garbled.txt}]
+} -match glob -result {error: *garbled.txt: line 41, field 13: '1.2.3e-01' is not a number}
+
+test linearity-5.4 {a tap without the chosen edge} -setup {
+    taps_file single.txt {} 100 {} {5}
+} -body {
+    failure [run linearity {single.txt}]
+} -match glob -result {error: *single.txt: tap5 has 1 rising edges, edge 2 is needed}
+
+test linearity-5.5 {edge beyond the file} -setup {
+    taps_file even.txt
+} -body {
+    failure [run linearity {-edge 3 even.txt}]
+} -match glob -result {error: *even.txt: tap0 has 2 rising edges, edge 3 is needed}
+
+test linearity-5.6 {tap 63 before tap 0} -setup {
+    taps_file reversed.txt {63 -6400}
+} -body {
+    failure [run linearity {reversed.txt}]
+} -match glob -result {error: *reversed.txt: tap63 is not later than tap0, so the step is not positive}
+
+test linearity-5.7 {no supply} -setup {
+    taps_file even.txt
+} -body {
+    failure [run linearity {even.txt} {SIGNOFF_VDD ""}]
+} -result {error: no supply given: pass -vdd V or set SIGNOFF_VDD}
+
+test linearity-5.8 {too many files} -body {
+    failure [run linearity {a.txt b.txt c.txt}]
+} -match glob -result {error: usage: linearity.tcl *}
+
+test linearity-5.9 {-edge 0} -body {
+    failure [run linearity {-edge 0 even.txt}]
+} -result {error: -edge counts from 1}
+
+finish
