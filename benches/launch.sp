@@ -215,7 +215,7 @@ else
 end
 
 * print the run time
-rusage totalcputime
+rusage all
 .endc
 
 .end

@@ -11,7 +11,8 @@ vclk clk_src 0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0 11n 0 11.1n {vdd} 16n {vd
 xclk clk clk_src vdd 0 sg13g2_buf_4
 
 * range, normal mode and code 0 through kit buffers
-vrange range_src 0 {vdd}
+.param range_level=1
+vrange range_src 0 {range_level*vdd}
 xrange range_b range_src vdd 0 sg13g2_buf_4
 vmode mode_src 0 0
 xmode cal_mode mode_src vdd 0 sg13g2_buf_4
@@ -76,7 +77,7 @@ wrdata taps_b.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6)
 + v(tap63)
 
 * range A on the same sample, for the span ratio
-alter vrange dc=0
+alterparam range_level=0
 reset
 tran 10p 32n
 wrdata taps_a.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) 

@@ -112,7 +112,7 @@ xrs2 vss replica2 vss vdd vdd vss arbiter_tg wn=0.15u wp=0.3u
 xrt3 replica2 replica3_in vdd vss vdd vss arbiter_tg wn=0.15u wp=0.3u
 xrs3 vss replica3_in vss vdd vdd vss arbiter_tg wn=0.15u wp=0.3u
 xrl3n1 replica3_mid replica3_in vss vss sg13_lv_nmos w=0.3u l=0.13u
-xrl3p1 replica3_mid replica3_in vdd vdd sg13_lv_pmos w=0.33u l=0.13u
+xrl3p1 replica3_mid replica3_in vdd vdd sg13_lv_pmos w=0.36u l=0.13u
 xrl3n2 replica3 replica3_mid vss vss sg13_lv_nmos w=1u l=0.13u
 xrl3p2 replica3 replica3_mid vdd vdd sg13_lv_pmos w=2u l=0.13u
 cwire_replica3 replica3 vss 3.75f
