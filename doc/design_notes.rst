@@ -110,3 +110,50 @@ line, while ``rusage all`` did.
 
 Fix: every deck ends with ``rusage all``, and a script reads the analysis
 time from the log.
+
+Operating point at ss and -40 C
+-------------------------------
+
+Failure: every bench with the bias and the chain failed its operating point
+at ss_cold, after gmin and source stepping, with "trouble with node
+iref_pin". The .nodeset on the bias rails, right at tt and ff, pointed the
+solver away from the ss_cold solution (vbn 0.81 V, vbp 0.20 V).
+
+Cause: at -40 C the starved nodes and the latches of launch, arbiter and the
+load flip-flop have almost no conductance to either rail.
+
+Fix: the simulation options add a 100 GOhm shunt from every node to ground
+(rshunt=1e11), about 12 pA at 1.2 V, and the operating point then converges
+by gmin stepping at every corner tried.
+
+FSM outputs stuck after reset
+-----------------------------
+
+Failure: in the first function run every code gave the same delay, and the
+edge-order check still passed on a 0.1 ps difference.
+
+Cause: the benches held rst_n low at the operating point and released it
+before the first clock edge. Icarus sees the value at time zero as an
+initial value, not a falling edge, so the asynchronous reset never acted
+and the FSM's registers stayed unknown; the select outputs then stuck.
+
+Fix: the benches start with rst_n high and give it a low pulse after time
+zero, which the FSM sees as a reset. The function script now takes a least
+step per code (``-min_step_ps``), so a tree that stays on one tap fails it.
+
+Calibration at ss reads edges left in the chain
+-----------------------------------------------
+
+Failure: calib_a at ss returned code 56 against an ideal of 16, and one
+output edge went missing after cal_busy fell.
+
+Cause: at ss the range-A line spans 3.8 clock periods, not the one period
+the plan assumed. The first trial (code 32, 9.6 ns) then compares the
+reference with a clock edge launched before calibration began, which is
+still in the chain, and later trials see the divider's square wave one
+period off. Both read "early" where the tap is late.
+
+Fix: not made yet. The launch divider must be held between trials, so that
+the chain is quiet for one whole span before each launch edge and each
+trial sees its own edge only. This needs a divider control from the FSM
+and a longer trial period, and is listed as open.

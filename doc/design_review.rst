@@ -61,7 +61,8 @@ and the test or run that covers it in this project.
      - The FSM changes cal_mode on a falling clk edge where the divider
        output is low, and holds cal_busy four more cycles.
      - ``calib_a`` and ``calib_b`` run four cycles past cal_busy with sel set
-       to taps and print ``exit_errors``, held at 0 by a goal.
+       to taps and print ``exit_errors``, held at 0 by the project's rows
+       ``exit_a`` and ``exit_b``.
    * - R6
      - The calibration benches overran the CI time.
      - blocking
@@ -93,12 +94,16 @@ and the test or run that covers it in this project.
      - serious
      - A bench of the tree alone selects all 64 codes.
      - The tree bench drives only the selected tap and then only the others
-       for every code and prints ``errors``, held at 0 by a goal.
+       for every code and prints ``errors``, held at 0 by the project's row
+       ``tree_select``. The planted fault ``swap_tree_taps`` swaps taps 5
+       and 6 and must fail that row.
    * - T2
      - INL is taken at the tap nodes, so the spread between the 64 tree
        paths is left out of the converter's INL.
      - serious
      - The tree bench measures each code's path delay; the linearity script
        can add per-code tree delays before the end-point fit.
-     - The tree bench prints ``delay_spread_ps``. INL at mux_out with the
-       same mismatch sample is still open.
+     - The ``tree_delay`` bench steps through all 64 codes and prints the
+       spread of the path delays, held under 10 ps by the project's row
+       ``tree_spread``. INL at mux_out with the tree delays of the same
+       mismatch sample is still open.
