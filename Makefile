@@ -17,7 +17,7 @@ SIM_BENCHES := function duty power calib_a linearity_a linearity_b
 sim: all
 	@for bench in $(SIM_BENCHES); do \
 		echo "== $$bench at tt"; \
-		signoff sim signoff/todtap.toml $$bench --corner tt || exit 1; \
+		signoff sim signoff/todtap.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 	@for bench in $(SIM_BENCHES); do \
 		echo; echo "== $$bench"; \

@@ -35,9 +35,6 @@ xsel5 sel5 taps5 vdd 0 sg13g2_buf_4
 
 xdut clk iref_pin range_b sel_tree0 sel_tree1 sel_tree2 sel_tree3 sel_tree4
 + sel_tree5 cal_mode early edge_out vdd 0 todtap
-* A starting guess for the bias rails. Without it the operating point can
-* fail at ff and -40 C, where the starved nodes have almost no conductance.
-.nodeset v(iref_pin)=0.7 v(xdut.vbp)=0.4
 
 * edge_out load: a flip-flop clock pin and 30 fF of wire
 xff ff_q ff_qn edge_out vdd vdd vdd 0 sg13g2_dfrbp_1

@@ -25,9 +25,6 @@ xsel4 sel4 sel_src vdd 0 sg13g2_buf_4
 xsel5 sel5 sel_src vdd 0 sg13g2_buf_4
 
 xbias iref_pin range_b vbp vdd 0 bias
-* A starting guess for the bias rails. Without it the operating point can
-* fail at ff and -40 C, where the starved nodes have almost no conductance.
-.nodeset v(iref_pin)=0.7 v(vbp)=0.4
 xlaunch clk cal_mode launch launch_ref vdd 0 launch
 * estimated wire loads, as in the macro
 cwire_launch launch 0 5f

@@ -36,9 +36,6 @@ xstart cal_start start_src vdrv 0 sg13g2_buf_4
 
 xdut clk iref_pin range_b sel_tree0 sel_tree1 sel_tree2 sel_tree3 sel_tree4
 + sel_tree5 cal_mode early edge_out vdd 0 todtap
-* A starting guess for the bias rails. Without it the operating point can
-* fail at ff and -40 C, where the starved nodes have almost no conductance.
-.nodeset v(iref_pin)=0.7 v(xdut.vbp)=0.4
 
 * edge_out load: a flip-flop clock pin and 30 fF of wire
 xff ff_q ff_qn edge_out vdrv vdrv vdrv 0 sg13g2_dfrbp_1
@@ -46,7 +43,7 @@ cload edge_out 0 30f
 
 .control
 set num_threads=1
-save i(vdd) v(edge_out)
+save i(vdd) v(vdd) v(edge_out)
 tran 20p 40n
 
 * Average over the last four periods, once every tap carries the clock.

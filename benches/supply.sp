@@ -25,9 +25,6 @@ xsel4 sel4 sel_src vdd 0 sg13g2_buf_4
 xsel5 sel5 sel_src vdd 0 sg13g2_buf_4
 
 xbias iref_pin range_b vbp vdd 0 bias
-* A starting guess for the bias rails. Without it the operating point can
-* fail at ff and -40 C, where the starved nodes have almost no conductance.
-.nodeset v(iref_pin)=0.7 v(vbp)=0.4
 xlaunch clk cal_mode launch launch_ref vdd 0 launch
 * estimated wire loads, as in the macro
 cwire_launch launch 0 5f
@@ -52,17 +49,19 @@ set num_threads=1
 save v(clk) v(tap63)
 
 * delay from the clk pin to tap 63 at each supply end
+* Keep the first result as a string, because reset starts a new plot.
 tran 20p 30n
 meas tran low_supply trig v(clk) val=0.54 rise=1 targ v(tap63) val=0.54 rise=1
+let tap63_low_ns = low_supply*1e9
+set low_ns = "$&tap63_low_ns"
 alterparam supply=1.32
 reset
 tran 20p 30n
 meas tran high_supply trig v(clk) val=0.66 rise=1 targ v(tap63) val=0.66 rise=1
 
-let tap63_low_ns = low_supply*1e9
 let tap63_high_ns = high_supply*1e9
-let tap63_change_pct = 100*abs(low_supply - high_supply)/(0.5*(low_supply + high_supply))
-echo "tap63_low_ns = $&tap63_low_ns"
+let tap63_change_pct = 100*abs($low_ns - tap63_high_ns)/(0.5*($low_ns + tap63_high_ns))
+echo "tap63_low_ns = $low_ns"
 echo "tap63_high_ns = $&tap63_high_ns"
 echo "tap63_change_pct = $&tap63_change_pct"
 rusage all

@@ -69,8 +69,9 @@ Failure: the operating point of bias and chain in range B at ff, -40 C and
 Cause: the starved internal nodes have almost no conductance at -40 C, and
 the solver did not find the bias rails from its default start.
 
-Fix: every bench that holds the bias has a .nodeset on vbn and vbp. The
-solution is still the circuit's own operating point.
+Fix, first: every bench that holds the bias had a .nodeset on vbn and vbp.
+That start was later found to fail at ss_cold and on mismatch samples (see
+below) and was removed.
 
 Bias settling
 -------------
@@ -122,9 +123,15 @@ solver away from the ss_cold solution (vbn 0.81 V, vbp 0.20 V).
 Cause: at -40 C the starved nodes and the latches of launch, arbiter and the
 load flip-flop have almost no conductance to either rail.
 
-Fix: the simulation options add a 100 GOhm shunt from every node to ground
-(rshunt=1e11), about 12 pA at 1.2 V, and the operating point then converges
-by gmin stepping at every corner tried.
+Fix: the simulation options add a shunt from every node to ground, first
+100 GOhm (rshunt=1e11). With it, linearity_a at ff with mismatch still
+failed its operating point on sample 2 while the .nodeset was in the
+benches, and on samples 3 and 8 once it was removed. At 10 GOhm
+(rshunt=1e10, about 130 pA per node at 1.32 V, under 1e-5 of the 20 uA
+reference) and with no .nodeset, the operating point converged, by gmin or
+source stepping, in operating-point-only copies of the decks of every
+bench at every corner it runs at, and of ten mismatch samples of each
+linearity bench at ff.
 
 FSM outputs stuck after reset
 -----------------------------
@@ -147,13 +154,39 @@ Calibration at ss reads edges left in the chain
 Failure: calib_a at ss returned code 56 against an ideal of 16, and one
 output edge went missing after cal_busy fell.
 
-Cause: at ss the range-A line spans 3.8 clock periods, not the one period
-the plan assumed. The first trial (code 32, 9.6 ns) then compares the
-reference with a clock edge launched before calibration began, which is
-still in the chain, and later trials see the divider's square wave one
-period off. Both read "early" where the tap is late.
+Cause: three things, read from the ss waveforms of calib_a.
 
-Fix: not made yet. The launch divider must be held between trials, so that
-the chain is quiet for one whole span before each launch edge and each
-trial sees its own edge only. This needs a divider control from the FSM
-and a longer trial period, and is listed as open.
+- The FSM reads early on the falling clk edge 1.5 periods after the clk
+  edge that launches the trial. At ss the launch edge leaves 0.73 ns after
+  clk, and the reference reaches the arbiter 6.88 ns after the launch edge
+  (one period plus 1.88 ns through the replica head and replica tree), 40 ps
+  before that falling edge, so the FSM reads the arbiter before it has
+  decided. At tt the reference arrives 0.94 ns before the falling edge,
+  which is enough there.
+- The range-A line spans 3.8 clock periods at ss, not the one period the
+  plan assumed. The first trial (code 32, 9.6 ns from tap 0) sees a clock
+  edge launched before calibration began, still in the chain.
+- With one launch every two periods, a tap whose delay is over two periods
+  sees the previous trial's edge first.
+
+Fix: not made yet. The trial must be longer than the divider's two
+periods: the divider held low between trials, so that the chain is quiet
+for one whole span before each launch edge, and the FSM reading early a
+period later. This needs a divider control from the FSM into launch, and
+is listed as open.
+
+Path offset read from the wrong edge
+------------------------------------
+
+Failure: calib_a printed a data-minus-reference path offset of -75 ps at
+tt, -516 ps at ss and -720 ps at ss_cold, over the 0.4 LSB budget.
+
+Cause: the script took the tree delay from the first trial, tap 32 to the
+next mux_out rise. When tap 32's edge arrives late, the FSM has already
+moved the select on, and the mux_out rise belongs to another tap or a
+select glitch.
+
+Fix: the script takes the tree delay after cal_busy falls, when the tree
+has held the calibrated code for four cycles, from that tap's edge to the
+mux_out rise that follows it. On the same tt and ss waveforms the offset is
+then 1.2 ps and 7.0 ps.

@@ -62,7 +62,7 @@ and the test or run that covers it in this project.
        output is low, and holds cal_busy four more cycles.
      - ``calib_a`` and ``calib_b`` run four cycles past cal_busy with sel set
        to taps and print ``exit_errors``, held at 0 by the project's rows
-       ``exit_a`` and ``exit_b``.
+       ``exit_a`` and ``exit_b`` and by goals on those rows.
    * - R6
      - The calibration benches overran the CI time.
      - blocking

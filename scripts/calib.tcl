@@ -128,14 +128,29 @@ proc main {arguments} {
         }
     }
 
-    # measure the data path against the reference path at code 0
-    # The first trial is code 32, and its tree path stands in for that of
-    # code 0, because every path of the tree is built alike.
-    set tap32 [lindex $tap_times 32]
+    # measure the data path against the reference path
+    # The reference path is launch_ref to replica_out on the first
+    # calibration edge. The data path is taken after cal_busy falls, when the
+    # tree has held the calibrated code for four cycles: tap 0 after launch,
+    # plus the first mux_out rise after cal_busy falls less the rise of the
+    # selected tap that it follows. A trial's own edge cannot serve, because
+    # at a slow corner the FSM has moved the select on before a late tap's
+    # edge reaches the tree. Every path of the tree is built alike, so the
+    # calibrated code's path stands in for that of code 0.
     set reference [first_after $path $rises(launch_ref) $launch launch_ref]
-    set mux [first_after $path $rises(mux_out) $tap32 mux_out]
     set replica [first_after $path $rises(replica_out) $reference replica_out]
-    set offset [expr {($mux - $tap32) + ($tap0 - $launch) - ($replica - $reference)}]
+    set mux [first_after $path $rises(mux_out) $busy_end mux_out]
+    set data_tap ""
+    foreach rise [wave::rises $times [wave::signal $wave tap$code] $level] {
+        if {$rise < $mux} {
+            set data_tap $rise
+        }
+    }
+    if {$data_tap eq "" || $mux - $data_tap > 0.5 * $period} {
+        wave::fail "$path: mux_out at [wave::ns $mux] follows no edge of tap$code,\
+                the calibrated code, within half a period"
+    }
+    set offset [expr {($mux - $data_tap) + ($tap0 - $launch) - ($replica - $reference)}]
 
     return [list \
         code $code \

@@ -6,11 +6,14 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # launch rises at 2 and 7 ns in normal operation, cal_mode rises at 9 ns and
 # the first calibration launch follows at 12 ns. The chain steps by 80 ps for
 # the two earlier edges and by 90 ps for the calibration edges, so the wrong
-# edge shows in the ideal code. Tap 0 is 200 ps after launch, mux_out
-# follows tap 32 after mux_delay ns, replica_out follows launch_ref (50 ps
-# after launch) by 300 ps. The FSM code goes 0, 32, 48 and then final at
-# 40 ns. cal_busy falls at busy_fall ns and edge_out rises every 5 ns from
-# 3 ns, less the rises in drop, plus the {start width} pulses in extra.
+# edge shows in the ideal code. Tap 0 is 200 ps after launch, replica_out
+# follows launch_ref (50 ps after launch) by 300 ps. The FSM code goes 0,
+# 32, 48 and then final at 40 ns. After the calibration launch rises at 52
+# and 57 ns again, with launch_ref low, and mux_out follows tap final after
+# mux_delay ns. mux_out also has pulses during the calibration that follow
+# no tap of the final code. cal_busy falls at busy_fall ns and edge_out
+# rises every 5 ns from 3 ns, less the rises in drop, plus the
+# {start width} pulses in extra.
 proc calib_file {name args} {
     set settings [dict merge {
         final 56 drop {} extra {} busy_fall 50 stop 80 mux_delay 0.15
@@ -20,8 +23,9 @@ proc calib_file {name args} {
     set ns 1e-9
 
     set launches {2 7 12 17}
+    set normal {52 57}
     set signals [list v(clk) [pulses [lmap rise {0.5 5.5 10.5 15.5 20.5} {list [expr {$rise * $ns}] [expr {($rise + 2.5) * $ns}]}]]]
-    lappend signals v(xdut.launch) [pulses [lmap rise $launches {list [expr {$rise * $ns}] [expr {($rise + 2.5) * $ns}]}]]
+    lappend signals v(xdut.launch) [pulses [lmap rise [concat $launches $normal] {list [expr {$rise * $ns}] [expr {($rise + 2.5) * $ns}]}]]
     lappend signals v(xdut.launch_ref) [pulses [lmap rise $launches {list [expr {($rise + 0.05) * $ns}] [expr {($rise + 2.55) * $ns}]}]]
     lappend signals v(cal_mode) [pulses [list [list [expr {9 * $ns}] [expr {55 * $ns}]] [list [expr {60 * $ns}] [expr {65 * $ns}]]]]
     if {$busy_fall eq ""} {
@@ -49,7 +53,7 @@ proc calib_file {name args} {
             continue
         }
         set edges {}
-        foreach launch $launches {
+        foreach launch [concat $launches $normal] {
             if {$k == $short_tap && $launch >= 12} {
                 continue
             }
@@ -61,12 +65,15 @@ proc calib_file {name args} {
     }
 
     # tree and replica outputs
-    set tap32 [expr {12 + 0.2 + 32 * 0.09}]
-    lappend signals v(xdut.mux_out) [pulses [list \
-        [list [expr {4.0 * $ns}] [expr {6.5 * $ns}]] \
-        [list [expr {12.5 * $ns}] [expr {13.0 * $ns}]] \
-        [list [expr {($tap32 + $mux_delay) * $ns}] [expr {17.0 * $ns}]] \
-        [list [expr {20.5 * $ns}] [expr {22.0 * $ns}]]]]
+    set mux_pulses [list {4.0 6.5} {12.5 13.0} {15.3 17.0} {20.5 22.0}]
+    foreach launch $normal {
+        set rise [expr {$launch + 0.2 + $final * 0.09 + $mux_delay}]
+        lappend mux_pulses [list $rise [expr {$rise + 2.5}]]
+    }
+    lappend signals v(xdut.mux_out) [pulses [lmap pulse $mux_pulses {
+        lassign $pulse mux_rise mux_fall
+        list [expr {$mux_rise * $ns}] [expr {$mux_fall * $ns}]
+    }]]
     lappend signals v(xdut.replica_out) [pulses [lmap rise $launches {list [expr {($rise + 0.35) * $ns}] [expr {($rise + 1.35) * $ns}]}]]
 
     # FSM code bits
@@ -172,6 +179,12 @@ test calib-3.4 {code bit left between the levels} -setup {
 } -body {
     failure [run calib {-period_ns 5 mid.txt}]
 } -match glob -result {error: *mid.txt: taps3 ends at 6.00000000e-01 V, neither low nor high}
+
+test calib-3.10 {mux_out after the calibration follows no edge of the calibrated tap} -setup {
+    calib_file late_mux.txt mux_delay 3
+} -body {
+    failure [run calib {-period_ns 5 late_mux.txt}]
+} -match glob -result {error: *late_mux.txt: mux_out at 60.24 ns follows no edge of tap56, the calibrated code, within half a period}
 
 test calib-3.5 {missing code bit} -setup {
     calib_file no_bit.txt skip taps3
