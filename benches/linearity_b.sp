@@ -75,6 +75,8 @@ wrdata taps_b.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6)
 
 * range A on the same sample, for the span ratio
 alterparam range_level=0
+* print this analysis time before reset clears it; the script adds the prints
+rusage all
 reset
 tran 10p 32n
 wrdata taps_a.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) 

@@ -55,6 +55,8 @@ meas tran low_supply trig v(clk) val=0.54 rise=1 targ v(tap63) val=0.54 rise=1
 let tap63_low_ns = low_supply*1e9
 set low_ns = "$&tap63_low_ns"
 alterparam supply=1.32
+* print this analysis time before reset clears it; the script adds the prints
+rusage all
 reset
 tran 20p 30n
 meas tran high_supply trig v(clk) val=0.66 rise=1 targ v(tap63) val=0.66 rise=1

@@ -190,3 +190,31 @@ Fix: the script takes the tree delay after cal_busy falls, when the tree
 has held the calibrated code for four cycles, from that tap's edge to the
 mux_out rise that follows it. On the same tt and ss waveforms the offset is
 then 1.2 ps and 7.0 ps.
+
+CPU time undercounted after a reset
+-----------------------------------
+
+Failure: linearity_b printed a CPU time of 145 s for a run whose ngspice
+process took 303 s, and supply 107 s for 181 s.
+
+Cause: both decks run two transients with ``reset`` between them, which
+starts ngspice's analysis time again, and the script took the last printed
+time only.
+
+Fix: these decks print the analysis time before the reset as well, and the
+script adds the printed times.
+
+Sign-off over 60 minutes
+------------------------
+
+Failure: the first CI run of this state took 3832 s on 8 cores; the
+calibration benches, which start last among the long ones, ended the run.
+
+Cause: ngspice's time goes mostly into loading the PSP matrix, and 8
+parallel runs slow each other (the tree bench took 249 s in CI against
+169 s alone).
+
+Fix: the simulation options select the KLU solver. At tt it cut the
+analysis time of linearity_a from 116 s to 99 s, of duty from 564 s to
+463 s and of the tree bench from 169 s to 151 s, with the same span, DNL,
+INL and duty figures to four digits. No step or tolerance was changed.

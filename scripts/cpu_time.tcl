@@ -2,9 +2,12 @@
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
-# Take the last analysis time that ngspice printed
-# The deck ends with `rusage totaltime`, whose line carries the analysis time
-# of the whole run so far. Several lines mean several prints; the last counts.
+# Add up the analysis times that ngspice printed
+# `rusage all` prints the analysis time of the circuit so far, and `reset`
+# starts that count again. A deck prints it once before each reset and once
+# at its end, so the figure is the sum of the lines. ngspice runs on one
+# thread, so this is the run's CPU time in analyses; reading and expanding
+# the deck are not in it.
 proc cpu_time {arguments} {
     lassign [wave::arguments $arguments {}] options positional
     if {[llength $positional] != 1} {
@@ -15,11 +18,16 @@ proc cpu_time {arguments} {
     set seconds {}
     foreach line [split $text \n] {
         if {[regexp {^\s*Total analysis time \(seconds\)\s*=\s*(\S+)\s*$} $line -> value]} {
-            set seconds [wave::parse_number $value "analysis time in $path"]
+            set value [wave::parse_number $value "analysis time in $path"]
+            if {$seconds eq {}} {
+                set seconds $value
+            } else {
+                set seconds [expr {$seconds + $value}]
+            }
         }
     }
     if {$seconds eq {}} {
-        wave::fail "$path: no 'Total analysis time' line (end the deck with rusage totaltime)"
+        wave::fail "$path: no 'Total analysis time' line (end the deck with rusage all)"
     }
     return [list cpu_s $seconds]
 }

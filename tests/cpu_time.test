@@ -16,17 +16,18 @@ test cpu_time-1.1 {one analysis line} -setup {
     figures [run cpu_time run.log]
 } -match figures -result {cpu_s 51.2}
 
-test cpu_time-1.2 {the last of several lines counts} -setup {
+# A deck prints once before each reset and once at its end.
+test cpu_time-1.2 {two prints, the second the larger, add up} -setup {
     log_file two.log {{Total analysis time (seconds) = 3.5} {x = 1} {Total analysis time (seconds) = 120.25}}
 } -body {
     figures [run cpu_time two.log]
-} -match figures -result {cpu_s 120.25}
+} -match figures -result {cpu_s 123.75}
 
-test cpu_time-1.3 {the last line counts when it is the smaller} -setup {
+test cpu_time-1.3 {two prints, the second the smaller, add up} -setup {
     log_file back.log {{Total analysis time (seconds) = 9.5} {Total analysis time (seconds) = 2}}
 } -body {
     figures [run cpu_time back.log]
-} -match figures -result {cpu_s 2}
+} -match figures -result {cpu_s 11.5}
 
 # Bad inputs
 test cpu_time-2.1 {missing log} -body {

@@ -40,45 +40,51 @@ the static delay of the tree cancels.
 ## Results
 
 Every figure below is from the schematic: the hand-written transistor
-netlists with estimated wire capacitors, nothing drawn or extracted. Each
-comes from `signoff sim signoff/todtap.toml BENCH --corner C --samples 0`,
-run on 2026-12-23 once per corner (tt; ss at 1.08 V and 125 C; ff at
-1.32 V and -40 C; ss_cold at 1.08 V and -40 C), and gives the worst corner.
-The specification's limits are in signoff/todtap.limits.toml; rows that
-are not met, or not built yet, are listed in signoff/pending.
+netlists with estimated wire capacitors, nothing drawn or extracted. They
+come from one run of `signoff run signoff/todtap.toml`, made by `.ci/run`
+on a clean clone on 2026-12-23, which simulates each bench at every corner
+(tt; ss at 1.08 V and 125 C; ff at 1.32 V and -40 C; ss_cold at 1.08 V and
+-40 C) unless its row names one, and gives the worst. The specification's
+limits are in signoff/todtap.limits.toml; rows not met, or not built yet,
+are listed in signoff/pending.
 
-| Row | Bench | Limit | Figure (worst corner) | Status |
+| Row | Bench | Limit | Figure (where worst) | Status |
 |---|---|---|---|---|
 | function_tt, function: output edges missing or out of code order | function | 0 | 0 at every corner | met |
-| span_a, range A tap 0 to tap 63 | linearity_a | at least 5.2 ns | 9.36 ns (ff, 1.32 V); 12.65 ns at tt | met |
-| span_b, range B tap 0 to tap 63 | linearity_b | at least 10.4 ns | 13.10 ns (ff, 1.32 V); 15.74 ns at tt | met |
+| span_a, range A tap 0 to tap 63, both supply ends | linearity_a | at least 5.2 ns | 9.36 ns (ff, 1.32 V) | met |
+| span_b, range B tap 0 to tap 63, both supply ends | linearity_b | at least 10.4 ns | 13.10 ns (ff, 1.32 V) | met |
 | dnl_a, DNL at the tap nodes | linearity_a | at most 0.5 LSB | 0.005 LSB (ff) | met |
 | dnl_b, DNL at the tap nodes | linearity_b | at most 0.5 LSB | 0.002 LSB (ff) | met |
-| inl_a, inl_b, INL with mismatch, ten samples | linearity_a, linearity_b | at most 1.5 LSB | see signoff/pending | not yet measured in full |
+| inl_a, INL, end-point fit, ten mismatch samples | linearity_a | at most 1.5 LSB | 0.23 LSB (ff, sample 1) | met at the tap nodes |
+| inl_b, INL, end-point fit, ten mismatch samples | linearity_b | at most 1.5 LSB | 0.22 LSB (ff, sample 1) | met at the tap nodes |
 | duty_c0, duty_c32, duty_c63 | duty | 46 to 54 % | 48.3 % (code 63, ss_cold) to 50.4 % (code 0, ss) | met |
-| cal_a, range A calibration error | calib_a | within 1 tap | 0 at tt (code 24) and ff (33); +40 at ss, +39 at ss_cold | not met at ss, ss_cold |
+| cal_a, range A calibration error | calib_a | within 1 tap | 0 at tt and ff; +40 at ss, +39 at ss_cold | not met at ss, ss_cold |
 | cal_b, range B calibration error | calib_b | within 1 tap, tt | 0 (code 39) | met |
-| power, range A, 200 MHz, code 32, tt | power | at most 1.0 mW | 0.619 mW | met |
-| step_a_slow, range-A step (stretch) | linearity_a | at most 120 ps | 298 ps (ss) | stretch, missed |
+| power, range A, 200 MHz, code 32 | power | at most 1.0 mW | 0.619 mW (tt) | met |
+| step_a_slow, range-A step (stretch) | linearity_a | at most 120 ps | 299 ps (ss) | stretch, missed |
 | supply_tap63, tap-63 delay change over supply (stretch) | supply | at most 12 % | 31.6 % (tt) | stretch, missed |
+
+INL is taken at the tap nodes; the spread of the 64 tree paths is not
+added to it yet (see signoff/pending).
 
 Rows of the project's own configuration, for the design review:
 
-| Row | Bench | Limit | Figure (worst corner) | Status |
+| Row | Bench | Limit | Figure (where worst) | Status |
 |---|---|---|---|---|
 | exit_a, edges missing or extra after cal_busy falls | calib_a | 0 | 0 at tt and ff; 1 at ss and ss_cold | not met at ss, ss_cold |
 | exit_b | calib_b | 0 | 0 (tt) | met |
-| bias_ratio_n, NMOS current range B over A | bias | 0.45 to 0.55 | 0.511 to 0.522 | met |
-| bias_ratio_p, PMOS current range B over A | bias | 0.4 to 0.75 | 0.543 to 0.698 | met |
+| bias_ratio_n, NMOS current, range B over A | bias | 0.45 to 0.55 | 0.511 to 0.522 | met |
+| bias_ratio_p, PMOS current, range B over A | bias | 0.4 to 0.75 | 0.543 to 0.698 | met |
 | bias_settle, rails within 0.5 mV after a range change | bias | at most 1000 ns | 525 ns (tt) | met |
-| launch_offset, launch_ref one period after launch | launch | within 5 ps | -1.04 ps (ss_cold) | met |
+| launch_offset, launch_ref one period after launch | launch | within 5 ps | -1.05 ps (ss_cold) | met |
 | launch_edges, runts or lost edges at mode changes | launch | 0 | 0 | met |
 | tree_select, all 64 codes through the tree alone | tree | 0 | 0 | met |
-| tree_spread, spread of the 64 tap-to-mux_out delays | tree_delay | at most 10 ps | 1.32 ps (tt) | met |
+| tree_spread, spread of the 64 tap-to-mux_out delays | tree_delay | at most 10 ps | 1.35 ps (tt) | met |
 
 After a range change, wait 0.53 us (the bias settling time above, rounded
 up) before pulsing cal_start. Range-A calibration is not yet correct at
-the slow corners: see doc/design_notes.rst.
+the slow corners, where the line spans 3.8 clock periods: see
+doc/design_notes.rst.
 
 ## Ports
 
