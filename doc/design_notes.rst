@@ -218,3 +218,6 @@ Fix: the simulation options select the KLU solver. At tt it cut the
 analysis time of linearity_a from 116 s to 99 s, of duty from 564 s to
 463 s and of the tree bench from 169 s to 151 s, with the same span, DNL,
 INL and duty figures to four digits. No step or tolerance was changed.
+The next CI run on a clean clone, with the KLU solver, took 3394 s, of
+which the sign-off of the specification rows took 2961 s and the planted
+fault 410 s.

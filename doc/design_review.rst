@@ -68,7 +68,9 @@ and the test or run that covers it in this project.
      - blocking
      - One trial per launch period, start from the operating point, save
        only the measured nodes, minutes set per bench.
-     - Every bench prints ``cpu_s``.
+     - Every bench prints ``cpu_s``, the sum of its analysis times, and
+       ``.ci/run`` prints its wall time, which is read against 60 minutes
+       on 8 cores.
    * - R7
      - Six series gates at ss give an edge near 3 ns at mux_out, so a
        threshold offset costs duty cycle and calibration offset.
