@@ -178,8 +178,9 @@ is listed as open.
 Path offset read from the wrong edge
 ------------------------------------
 
-Failure: calib_a printed a data-minus-reference path offset of -75 ps at
-tt, -516 ps at ss and -720 ps at ss_cold, over the 0.4 LSB budget.
+Failure: in the runs of calib_a made with ``signoff sim`` at each corner,
+the data-minus-reference path offset read -516 ps at ss and -720 ps at
+ss_cold, over the 0.4 LSB budget, and -75 ps at tt.
 
 Cause: the script took the tree delay from the first trial, tap 32 to the
 next mux_out rise. When tap 32's edge arrives late, the FSM has already
@@ -189,13 +190,15 @@ select glitch.
 Fix: the script takes the tree delay after cal_busy falls, when the tree
 has held the calibrated code for four cycles, from that tap's edge to the
 mux_out rise that follows it. On the same tt and ss waveforms the offset is
-then 1.2 ps and 7.0 ps.
+then 1.2 ps and 7.0 ps, and in the clean-clone CI run with the KLU solver
+1.1 ps (tt), 6.9 ps (ss), 1.0 ps (ff) and 5.4 ps (ss_cold).
 
 CPU time undercounted after a reset
 -----------------------------------
 
-Failure: linearity_b printed a CPU time of 145 s for a run whose ngspice
-process took 303 s, and supply 107 s for 181 s.
+Failure: in the first clean-clone CI run, linearity_b at ff, sample 1,
+printed a CPU time of 145 s for a run whose ngspice process took 303 s,
+and supply at tt 107 s for 181 s.
 
 Cause: both decks run two transients with ``reset`` between them, which
 starts ngspice's analysis time again, and the script took the last printed
@@ -211,13 +214,57 @@ Failure: the first CI run of this state took 3832 s on 8 cores; the
 calibration benches, which start last among the long ones, ended the run.
 
 Cause: ngspice's time goes mostly into loading the PSP matrix, and 8
-parallel runs slow each other (the tree bench took 249 s in CI against
-169 s alone).
+parallel runs slow each other (the tree bench at tt took 249 s in CI
+against 169 s with at most five other runs beside it).
 
-Fix: the simulation options select the KLU solver. At tt it cut the
+Fix: the simulation options select the KLU solver. In ngspice runs of the
+CI decks at tt, made side by side with either solver, it cut the
 analysis time of linearity_a from 116 s to 99 s, of duty from 564 s to
 463 s and of the tree bench from 169 s to 151 s, with the same span, DNL,
 INL and duty figures to four digits. No step or tolerance was changed.
 The next CI run on a clean clone, with the KLU solver, took 3394 s, of
 which the sign-off of the specification rows took 2961 s and the planted
 fault 410 s.
+
+Power figure missing in CI
+--------------------------
+
+Failure: the first CI run of the power bench gave no figure: "the measure
+edge_late found nothing".
+
+Cause: the deck took the supply for its edge threshold from v(vdd), which
+its save list left out, so the threshold was not a number.
+
+Fix: the deck saves v(vdd). The clean-clone CI run then gave 0.619 mW.
+
+Supply figure lost at the reset
+-------------------------------
+
+Failure: the first supply run at tt gave no tap-63 change figure.
+
+Cause: ``reset`` before the second supply starts a new plot, so the
+first run's measure was gone when the change was computed.
+
+Fix: the deck keeps the first delay as a string variable before the
+reset. The clean-clone CI run then gave 16.15 ns at 1.08 V and 11.74 ns
+at 1.32 V at tt, a change of 31.6 %.
+
+Goals on bench figures
+----------------------
+
+Failure: the goals that hold exit_errors at 0 failed with "this run
+measured no figure calib_a.exit_errors".
+
+Cause: in a configuration of kind models the goals see the rows' figures
+(spec.ROW), not the benches' own.
+
+Fix: the goals bound spec.exit_a and spec.exit_b, the project's rows on
+the same figures.
+
+PMOS ratio at the bound
+-----------------------
+
+At ss the bias bench gives a PMOS range-B over range-A ratio of 0.698
+against the project's bound of 0.7: the PMOS diode trim that matches N and
+P in range B leaves no margin there. The bound stays; a change of the trim
+or of the branch headroom (see above) must be checked against it.

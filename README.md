@@ -74,7 +74,7 @@ Rows of the project's own configuration, for the design review:
 | exit_a, edges missing or extra after cal_busy falls | calib_a | 0 | 0 at tt and ff; 1 at ss and ss_cold | not met at ss, ss_cold |
 | exit_b | calib_b | 0 | 0 (tt) | met |
 | bias_ratio_n, NMOS current, range B over A | bias | 0.45 to 0.55 | 0.511 to 0.522 | met |
-| bias_ratio_p, PMOS current, range B over A | bias | 0.4 to 0.75 | 0.543 to 0.698 | met |
+| bias_ratio_p, PMOS current, range B over A | bias | 0.4 to 0.7 | 0.543 to 0.698 | met |
 | bias_settle, rails within 0.5 mV after a range change | bias | at most 1000 ns | 525 ns (tt) | met |
 | launch_offset, launch_ref one period after launch | launch | within 5 ps | -1.05 ps (ss_cold) | met |
 | launch_edges, runts or lost edges at mode changes | launch | 0 | 0 | met |
