@@ -14,14 +14,14 @@ xbias vbn range_b vbp vdd 0 bias
 * chain as the load of vbn and vbp, input held low
 vin chain_src 0 0
 xin chain_in chain_src vdd 0 sg13g2_buf_4
-xchain chain_in vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 vdd 0 delay_chain
+xchain chain_in chain_in vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 ref_tap vdd 0 delay_chain
 
 * Starve current fixture: one NMOS and one PMOS starve device of the chain with
 * the drain at vdd/2. The switch is left out, so the figure is the mirror's own
 * output and not the switch-limited current of a chain inverter.
-xfn fn_out vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=5
+xfn fn_out vbn 0 0 sg13_lv_nmos w=6u l=0.13u ng=10
 vfn fn_out 0 pwl(0 0 1n {vdd/2})
-xfp fp_out vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=5
+xfp fp_out vbp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=10
 vfp fp_out 0 pwl(0 0 1n {vdd/2})
 
 .control

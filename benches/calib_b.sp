@@ -2,7 +2,7 @@ todtap calibration, range B at 100 MHz
 
 * A reset pulse ends at 0.7 ns and the FSM's release synchroniser lets go
 * after two clock edges. cal_start is high across the rising edge at 21 ns
-* (R0), so cal_busy falls at R16 and the run stops about four cycles later.
+* (R0), so cal_busy falls at R23 and the run stops about four cycles later.
 * The user's logic sets sel to the calibrated code, so sel follows taps.
 
 * supply and reference
@@ -44,7 +44,8 @@ cload edge_out 0 30f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(xdut.launch) v(xdut.launch_ref) v(cal_mode) v(cal_busy) 
+save v(clk) v(sel_tree0) v(sel_tree1) v(sel_tree2) v(sel_tree3)
++ v(sel_tree4) v(sel_tree5) v(xdut.launch) v(xdut.launch_ref) v(cal_mode) v(cal_busy) 
 + v(edge_out) v(xdut.mux_out) v(xdut.xarb.replica_out) v(taps0) v(taps1) 
 + v(taps2) v(taps3) v(taps4) v(taps5) v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) 
 + v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) 
@@ -60,8 +61,9 @@ save v(clk) v(xdut.launch) v(xdut.launch_ref) v(cal_mode) v(cal_busy)
 + v(xdut.tap53) v(xdut.tap54) v(xdut.tap55) v(xdut.tap56) v(xdut.tap57) 
 + v(xdut.tap58) v(xdut.tap59) v(xdut.tap60) v(xdut.tap61) v(xdut.tap62) 
 + v(xdut.tap63)
-tran 20p 225n
-wrdata calib_b.txt v(clk) v(xdut.launch) v(xdut.launch_ref) v(cal_mode) 
+tran 20p 292n
+wrdata calib_b.txt v(clk) v(sel_tree0) v(sel_tree1) v(sel_tree2)
++ v(sel_tree3) v(sel_tree4) v(sel_tree5) v(xdut.launch) v(xdut.launch_ref) v(cal_mode) 
 + v(cal_busy) v(edge_out) v(xdut.mux_out) v(xdut.xarb.replica_out) v(taps0) 
 + v(taps1) v(taps2) v(taps3) v(taps4) v(taps5) v(xdut.tap0) v(xdut.tap1) 
 + v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) 

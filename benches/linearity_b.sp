@@ -11,8 +11,7 @@ vclk clk_src 0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0 11n 0 11.1n {vdd} 16n {vd
 xclk clk clk_src vdd 0 sg13g2_buf_4
 
 * range, normal mode and code 0 through kit buffers
-.param range_level=1
-vrange range_src 0 {range_level*vdd}
+vrange range_src 0 {vdd}
 xrange range_b range_src vdd 0 sg13g2_buf_4
 vmode mode_src 0 0
 xmode cal_mode mode_src vdd 0 sg13g2_buf_4
@@ -29,12 +28,14 @@ xlaunch clk cal_mode launch launch_ref vdd 0 launch
 * estimated wire loads, as in the macro
 cwire_launch launch 0 5f
 cwire_launch_ref launch_ref 0 5f
-xchain launch iref_pin vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 
+xchain launch launch_ref iref_pin vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 
 + tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 
 + tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 
 + tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 
 + tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 
-+ tap57 tap58 tap59 tap60 tap61 tap62 tap63 vdd 0 delay_chain
++ tap57 tap58 tap59 tap60 tap61 tap62 tap63 ref_tap vdd 0 delay_chain
+* replica head output load: the arbiter's reference buffer, a tap buffer
+xref_buffer ref_tap ref_buffer_out vdd 0 tap_tree_tap_buffer
 xtree tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 
 + tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 
 + tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 
@@ -62,7 +63,7 @@ save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7)
 + v(tap40) v(tap41) v(tap42) v(tap43) v(tap44) v(tap45) v(tap46) v(tap47) 
 + v(tap48) v(tap49) v(tap50) v(tap51) v(tap52) v(tap53) v(tap54) v(tap55) 
 + v(tap56) v(tap57) v(tap58) v(tap59) v(tap60) v(tap61) v(tap62) v(tap63)
-tran 10p 44n
+tran 10p 37n
 wrdata taps_b.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) 
 + v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) 
 + v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) 
@@ -73,21 +74,6 @@ wrdata taps_b.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6)
 + v(tap55) v(tap56) v(tap57) v(tap58) v(tap59) v(tap60) v(tap61) v(tap62) 
 + v(tap63)
 
-* range A on the same sample, for the span ratio
-alterparam range_level=0
-* print this analysis time before reset clears it; the script adds the prints
-rusage all
-reset
-tran 10p 32n
-wrdata taps_a.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) 
-+ v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) 
-+ v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) 
-+ v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30) 
-+ v(tap31) v(tap32) v(tap33) v(tap34) v(tap35) v(tap36) v(tap37) v(tap38) 
-+ v(tap39) v(tap40) v(tap41) v(tap42) v(tap43) v(tap44) v(tap45) v(tap46) 
-+ v(tap47) v(tap48) v(tap49) v(tap50) v(tap51) v(tap52) v(tap53) v(tap54) 
-+ v(tap55) v(tap56) v(tap57) v(tap58) v(tap59) v(tap60) v(tap61) v(tap62) 
-+ v(tap63)
 rusage all
 .endc
 .end

@@ -1,27 +1,5 @@
 * todtap calibration arbiter
 
-* Replica head devices, copies of the chain's inverter, load and cell. A test
-* compares them with circuits/delay_chain.sp device by device.
-.subckt arbiter_head_inverter in out vbn vbp vdd vss
-xps p vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=5
-xpw out in p vdd sg13_lv_pmos w=1u l=0.13u
-xnw out in n vss sg13_lv_nmos w=0.5u l=0.13u
-xns n vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=5
-.ends
-
-.subckt arbiter_head_load in vdd vss
-xn vss in vss vss sg13_lv_nmos w=0.3u l=0.13u
-xp vdd in vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-.ends
-
-.subckt arbiter_head_cell in out vbn vbp vdd vss
-x1 in mid vbn vbp vdd vss arbiter_head_inverter
-x2 mid out vbn vbp vdd vss arbiter_head_inverter
-xl mid vdd vss arbiter_head_load
-* estimated wire load, a dummy stub equal to the tap's wire
-cwire mid vss 3f
-.ends
-
 * Transmission gate of the replica tree, NMOS gate on and PMOS gate off
 .subckt arbiter_tg a y on off vdd vss wn=0.15u wp=0.3u
 xn y on a vss sg13_lv_nmos w={wn} l=0.13u
@@ -80,22 +58,7 @@ xskp1 s cki skp vdd sg13_lv_pmos w=0.6u l=0.13u
 xskp2 skp q vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 .ends
 
-.subckt arbiter data launch_ref vbn vbp early vdd vss
-
-* Replica head: two start dummies and a cell, as at the chain's input, and
-* one more cell so that ref_tap sees the next cell's input as tap 0 does
-xhead0 launch_ref head0 vbn vbp vdd vss arbiter_head_cell
-xhead1 head0 head1 vbn vbp vdd vss arbiter_head_cell
-xhead2 head1 ref_tap vbn vbp vdd vss arbiter_head_cell
-xhead3 ref_tap head_end vbn vbp vdd vss arbiter_head_cell
-xhead_load0 head0 vdd vss arbiter_head_load
-xhead_load1 head1 vdd vss arbiter_head_load
-xhead_load3 head_end vdd vss arbiter_head_load
-* estimated wire loads, equal to the chain's tap wires
-cwire_head0 head0 vss 3f
-cwire_head1 head1 vss 3f
-cwire_ref_tap ref_tap vss 3f
-cwire_head_end head_end vss 3f
+.subckt arbiter data ref_tap early vdd vss
 
 * Reference buffer, equal to a tap buffer
 xrb1n ref_buffer_mid ref_tap vss vss sg13_lv_nmos w=0.3u l=0.13u

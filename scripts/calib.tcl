@@ -15,11 +15,84 @@ proc first_after {path list time what} {
     wave::fail "$path: $what never rises after [wave::ns $time]"
 }
 
+# Find the smallest time from a trial's reference arrival to its read
+# The FSM moves sel_tree on the falling edge after each read but the last,
+# which ends the calibration with cal_mode's fall. The read is the last
+# rising clk edge before each move. Trial n's reference is the first
+# replica_out rise after the n-th launch_ref rise of the calibration.
+proc read_margin {wave level period trials cal_start launch_refs replicas} {
+    global code_bits
+    set path [dict get $wave path]
+    set times [dict get $wave times]
+    set clock_rises [wave::rises $times [wave::signal $wave clk] $level]
+    set cal_end ""
+    foreach fall [wave::falls $times [wave::signal $wave cal_mode] $level] {
+        if {$fall > $cal_start} {
+            set cal_end $fall
+            break
+        }
+    }
+    if {$cal_end eq ""} {
+        wave::fail "$path: cal_mode never falls after it rises at [wave::ns $cal_start]"
+    }
+
+    # group the sel_tree moves inside the calibration
+    set crossings {}
+    for {set bit 0} {$bit < $code_bits} {incr bit} {
+        lassign [wave::crossings $times [wave::signal $wave sel_tree$bit] $level] up down
+        foreach time [concat $up $down] {
+            if {$time > $cal_start + $period / 4 && $time < $cal_end - $period / 4} {
+                lappend crossings $time
+            }
+        }
+    }
+    set moves {}
+    foreach time [lsort -real $crossings] {
+        if {[llength $moves] == 0 || $time - [lindex $moves end] > $period / 4} {
+            lappend moves $time
+        }
+    }
+    if {[llength $moves] != $trials - 1} {
+        wave::fail "$path: sel_tree moves [llength $moves] times during the calibration,\
+                [expr {$trials - 1}] expected for $trials trials"
+    }
+    lappend moves $cal_end
+
+    # pair each read with its reference
+    set references [wave::inside $launch_refs $cal_start Inf]
+    if {[llength $references] < $trials} {
+        wave::fail "$path: launch_ref rises [llength $references] times during the calibration,\
+                $trials expected"
+    }
+    set margin Inf
+    foreach move $moves reference [lrange $references 0 $trials-1] {
+        set read ""
+        foreach rise $clock_rises {
+            if {$rise < $move} {
+                set read $rise
+            }
+        }
+        if {$read eq ""} {
+            wave::fail "$path: no rising clk edge before the sel_tree move at [wave::ns $move]"
+        }
+        set arrival [first_after $path $replicas $reference replica_out]
+        set margin [expr {min($margin, $read - $arrival)}]
+    }
+    return [expr {$margin * 1e9}]
+}
+
 proc main {arguments} {
     global taps code_bits
-    lassign [wave::arguments $arguments {-vdd -period_ns}] options positional
+    lassign [wave::arguments $arguments {-vdd -period_ns -trials}] options positional
     if {[llength $positional] != 1 || ![dict exists $options -period_ns]} {
-        wave::fail "usage: calib.tcl \[-vdd V\] -period_ns T FILE"
+        wave::fail "usage: calib.tcl \[-vdd V\] -period_ns T \[-trials N\] FILE"
+    }
+    set trials 0
+    if {[dict exists $options -trials]} {
+        set trials [wave::parse_count [dict get $options -trials] "-trials"]
+        if {$trials < 1} {
+            wave::fail "-trials counts from 1"
+        }
     }
     set vdd [wave::vdd $options]
     set period [wave::parse_ns [dict get $options -period_ns] "-period_ns"]
@@ -152,12 +225,16 @@ proc main {arguments} {
     }
     set offset [expr {($mux - $data_tap) + ($tap0 - $launch) - ($replica - $reference)}]
 
-    return [list \
+    set figures [list \
         code $code \
         ideal_code $ideal \
         error_taps [expr {$code - $ideal}] \
         exit_errors $exit_errors \
         path_offset_ps [expr {$offset * 1e12}]]
+    if {$trials > 0} {
+        lappend figures read_margin_ns [read_margin $wave $level $period $trials $cal_start $rises(launch_ref) $rises(replica_out)]
+    }
+    return $figures
 }
 
 wave::run main $argv

@@ -24,6 +24,30 @@ proc tap_times {name vdd edge} {
     return $result
 }
 
+# Take the first falling edge after each tap's chosen rising edge
+proc fall_times {name vdd rise_times} {
+    global taps
+    set wave [wave::load $name]
+    set times [dict get $wave times]
+    set result {}
+    for {set k 0} {$k < $taps} {incr k} {
+        set rise [lindex $rise_times $k]
+        set falls [wave::falls $times [wave::signal $wave tap$k] [expr {$vdd / 2}]]
+        set fall ""
+        foreach time $falls {
+            if {$time > $rise} {
+                set fall $time
+                break
+            }
+        }
+        if {$fall eq ""} {
+            wave::fail "[dict get $wave path]: tap$k has no falling edge after its chosen rising edge"
+        }
+        lappend result $fall
+    }
+    return $result
+}
+
 # Compute the end-point average step
 proc step {where times} {
     set lsb [expr {([lindex $times end] - [lindex $times 0]) / ([llength $times] - 1)}]
@@ -106,9 +130,16 @@ proc tree_delays {name} {
 }
 
 proc main {arguments} {
-    lassign [wave::arguments $arguments {-vdd -edge -tree_delays}] options files
+    lassign [wave::arguments $arguments {-vdd -edge -tree_delays -fall_span}] options files
     if {[llength $files] < 1 || [llength $files] > 2} {
-        wave::fail "usage: linearity.tcl \[-vdd V\] \[-edge N\] \[-tree_delays FILE\] TAPS \[TAPS_OTHER\]"
+        wave::fail "usage: linearity.tcl \[-vdd V\] \[-edge N\] \[-tree_delays FILE\] \[-fall_span 0|1\] TAPS \[TAPS_OTHER\]"
+    }
+    set fall_span 0
+    if {[dict exists $options -fall_span]} {
+        set fall_span [dict get $options -fall_span]
+        if {$fall_span ni {0 1}} {
+            wave::fail "-fall_span takes 0 or 1, not '$fall_span'"
+        }
     }
     set vdd [wave::vdd $options]
     set edge 2
@@ -133,6 +164,13 @@ proc main {arguments} {
         dnl_worst_code $dnl_code \
         inl_max_lsb $inl_max \
         inl_worst_code $inl_code]
+
+    # compare the rising edge's span with the falling edge's
+    if {$fall_span} {
+        set falls [fall_times $name $vdd $times]
+        set fall_span_s [expr {[lindex $falls end] - [lindex $falls 0]}]
+        lappend figures rise_fall_span_ps [expr {($span - $fall_span_s) * 1e12}]
+    }
 
     # compare the span with the other range
     if {[llength $files] == 2} {

@@ -17,17 +17,21 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 proc calib_file {name args} {
     set settings [dict merge {
         final 56 drop {} extra {} busy_fall 50 stop 80 mux_delay 0.15
-        skip {} short_tap {} mid_bit {}
+        skip {} short_tap {} mid_bit {} moves {18} cal_end 55 replica_delay 0.35
     } $args]
     dict with settings {}
     set ns 1e-9
 
     set launches {2 7 12 17}
     set normal {52 57}
-    set signals [list v(clk) [pulses [lmap rise {0.5 5.5 10.5 15.5 20.5} {list [expr {$rise * $ns}] [expr {($rise + 2.5) * $ns}]}]]]
+    set clock {}
+    for {set rise 0.5} {$rise < 80} {set rise [expr {$rise + 5}]} {
+        lappend clock [list [expr {$rise * $ns}] [expr {($rise + 2.5) * $ns}]]
+    }
+    set signals [list v(clk) [pulses $clock]]
     lappend signals v(xdut.launch) [pulses [lmap rise [concat $launches $normal] {list [expr {$rise * $ns}] [expr {($rise + 2.5) * $ns}]}]]
     lappend signals v(xdut.launch_ref) [pulses [lmap rise $launches {list [expr {($rise + 0.05) * $ns}] [expr {($rise + 2.55) * $ns}]}]]
-    lappend signals v(cal_mode) [pulses [list [list [expr {9 * $ns}] [expr {55 * $ns}]] [list [expr {60 * $ns}] [expr {65 * $ns}]]]]
+    lappend signals v(cal_mode) [pulses [list [list [expr {9 * $ns}] [expr {$cal_end * $ns}]] [list [expr {60 * $ns}] [expr {65 * $ns}]]]]
     if {$busy_fall eq ""} {
         lappend signals v(cal_busy) [pulses [list [list [expr {9.5 * $ns}] ""]]]
     } else {
@@ -74,7 +78,32 @@ proc calib_file {name args} {
         lassign $pulse mux_rise mux_fall
         list [expr {$mux_rise * $ns}] [expr {$mux_fall * $ns}]
     }]]
-    lappend signals v(xdut.replica_out) [pulses [lmap rise $launches {list [expr {($rise + 0.35) * $ns}] [expr {($rise + 1.35) * $ns}]}]]
+    lappend signals v(xdut.replica_out) [pulses [lmap rise $launches {list [expr {($rise + $replica_delay) * $ns}] [expr {($rise + $replica_delay + 1) * $ns}]}]]
+
+    # tree select: code 21 idle, 32 from 9 ns, one bit more at each move,
+    # and 21 again when cal_mode falls
+    set steps [list 9 32]
+    set code 32
+    set bit 4
+    foreach move $moves {
+        set code [expr {$code | (1 << $bit)}]
+        incr bit -1
+        lappend steps $move $code
+    }
+    lappend steps $cal_end 21
+    for {set bit 0} {$bit < 6} {incr bit} {
+        if {"sel_tree$bit" in $skip} {
+            continue
+        }
+        set value [expr {(21 >> $bit) & 1 ? 1.2 : 0.0}]
+        set points [list 0.0 $value]
+        foreach {time code} $steps {
+            set next [expr {($code >> $bit) & 1 ? 1.2 : 0.0}]
+            lappend points [expr {$time * $ns}] $value [expr {($time + 0.05) * $ns}] $next
+            set value $next
+        }
+        lappend signals v(sel_tree$bit) $points
+    }
 
     # FSM code bits
     for {set bit 0} {$bit < 6} {incr bit} {
@@ -212,5 +241,49 @@ test calib-3.8 {garbled file} -setup {
 test calib-3.9 {no period} -body {
     failure [run calib {good.txt}]
 } -match glob -result {error: usage: calib.tcl *}
+
+# Read margin
+# Trial 1's reference reaches replica_out at 12.35 ns and sel_tree moves at
+# 18 ns, so the read is the clk rise at 15.5 ns. Trial 2 ends with cal_mode's
+# fall at 55 ns, read at 50.5 ns after its reference at 17.35 ns.
+test calib-4.1 {margin of the first trial is the smaller} -setup {
+    calib_file good.txt
+} -body {
+    figures [run calib {-period_ns 5 -trials 2 good.txt}]
+} -match figures -result {code 56 ideal_code 55 error_taps 1 exit_errors 0 path_offset_ps 50 read_margin_ns 3.15}
+
+test calib-4.2 {margin of the last trial is the smaller} -setup {
+    calib_file early_end.txt cal_end 20
+} -body {
+    figures [run calib {-period_ns 5 -trials 2 early_end.txt}]
+} -match figures -result {code 56 ideal_code 55 error_taps 1 exit_errors 0 path_offset_ps 50 read_margin_ns -1.85}
+
+test calib-4.3 {reference after the read gives a negative margin} -setup {
+    calib_file late_reference.txt replica_delay 3.6
+} -body {
+    figures [run calib {-period_ns 5 -trials 2 late_reference.txt}]
+} -match figures -result {code 56 ideal_code 55 error_taps 1 exit_errors 0 path_offset_ps * read_margin_ns -0.1}
+
+test calib-4.4 {sel_tree moves more often than the trials} -setup {
+    calib_file extra_move.txt moves {18 30}
+} -body {
+    failure [run calib {-period_ns 5 -trials 2 extra_move.txt}]
+} -match glob -result {error: *extra_move.txt: sel_tree moves 2 times during the calibration, 1 expected for 2 trials}
+
+test calib-4.5 {more trials than launch_ref edges} -setup {
+    calib_file good.txt moves {18 30}
+} -body {
+    failure [run calib {-period_ns 5 -trials 3 good.txt}]
+} -match glob -result {error: *good.txt: launch_ref rises 2 times during the calibration, 3 expected}
+
+test calib-4.6 {missing sel_tree bit} -setup {
+    calib_file no_select.txt skip sel_tree2
+} -body {
+    failure [run calib {-period_ns 5 -trials 2 no_select.txt}]
+} -match glob -result {error: *no_select.txt: no signal sel_tree2 in the header}
+
+test calib-4.7 {-trials 0} -body {
+    failure [run calib {-period_ns 5 -trials 0 good.txt}]
+} -result {error: -trials counts from 1}
 
 finish

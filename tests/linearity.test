@@ -217,4 +217,46 @@ test linearity-5.9 {-edge 0} -body {
     failure [run linearity {-edge 0 even.txt}]
 } -result {error: -edge counts from 1}
 
+# Rise against fall
+# Edge 2 steps by 100 ps and the falling edge after it by fall_ps. Taps in
+# open stay high after edge 2.
+proc rise_fall_file {name fall_ps {open {}}} {
+    set signals [list v(xdut.vbn) [level 0.5]]
+    for {set k 63} {$k >= 0} {incr k -1} {
+        set fall [expr {$k in $open ? "" : 9.5e-9 + $k * $fall_ps * 1e-12}]
+        set edges [list [list [expr {1e-9 + $k * 50e-12}] [expr {4.5e-9 + $k * 30e-12}]] \
+            [list [expr {7e-9 + $k * 100e-12}] $fall]]
+        lappend signals v(xdut.tap$k) [pulses $edges]
+    }
+    return [write_wave $name 21e-9 $signals]
+}
+
+test linearity-6.1 {falling edge slower than the rising edge} -setup {
+    rise_fall_file slow_fall.txt 110
+} -body {
+    figures [run linearity {-fall_span 1 slow_fall.txt}]
+} -match figures -result {span_ns 6.3 step_ps 100 dnl_max_lsb 0 dnl_worst_code * inl_max_lsb 0 inl_worst_code * rise_fall_span_ps -630}
+
+test linearity-6.2 {falling edge faster than the rising edge} -setup {
+    rise_fall_file fast_fall.txt 90
+} -body {
+    figures [run linearity {-fall_span 1 fast_fall.txt}]
+} -match figures -result {span_ns 6.3 step_ps 100 dnl_max_lsb 0 dnl_worst_code * inl_max_lsb 0 inl_worst_code * rise_fall_span_ps 630}
+
+test linearity-6.3 {-fall_span 0 leaves the figure out} -setup {
+    rise_fall_file slow_fall.txt 110
+} -body {
+    figures [run linearity {-fall_span 0 slow_fall.txt}]
+} -match figures -result {span_ns 6.3 step_ps 100 dnl_max_lsb 0 dnl_worst_code * inl_max_lsb 0 inl_worst_code *}
+
+test linearity-6.4 {a tap with no falling edge after the chosen rise} -setup {
+    rise_fall_file open.txt 100 {40}
+} -body {
+    failure [run linearity {-fall_span 1 open.txt}]
+} -match glob -result {error: *open.txt: tap40 has no falling edge after its chosen rising edge}
+
+test linearity-6.5 {-fall_span takes only 0 or 1} -body {
+    failure [run linearity {-fall_span yes even.txt}]
+} -result {error: -fall_span takes 0 or 1, not 'yes'}
+
 finish
