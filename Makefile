@@ -3,14 +3,16 @@
 IVERILOG ?= iverilog
 VVP      ?= vvp
 NGSPICE  ?= ngspice
+MAGIC    ?= magic
+PYTHON_EXE ?= python3
 KIT      := ihp-sg13g2
 
 BUILD := build
 COSIM := $(BUILD)/cosim
 
-.PHONY: all sim test test-scripts test-fsm test-cosim signoff clean
+.PHONY: all sim test test-scripts test-fsm test-cosim signoff layout-png clean
 
-all: $(BUILD)/todtap_cal.vvp
+all: $(BUILD)/todtap_cal.vvp $(BUILD)/delay_chain.gds
 
 # Whole circuit at tt, one bench at a time, then the results table
 SIM_BENCHES := function duty power calib_a linearity_a linearity_b
@@ -23,6 +25,21 @@ sim: all
 		echo; echo "== $$bench"; \
 		cat $(BUILD)/signoff/todtap.sim.$$bench/spec/table.md; \
 	done
+
+# Delay chain layout in Magic, from the kit's device generators
+$(BUILD)/delay_chain.gds: layout/delay_chain.tcl
+	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set"; exit 1; }
+	rm -rf $(BUILD)/layout $@
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && $(MAGIC) -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc \
+		../../layout/delay_chain.tcl < /dev/null > delay_chain.log 2>&1
+	@grep '^delay_chain:' $(BUILD)/layout/delay_chain.log
+	@test -s $@ || { tail -20 $(BUILD)/layout/delay_chain.log; echo "layout: no GDS written"; exit 1; }
+
+# Layout image for the documents
+layout-png: $(BUILD)/delay_chain.gds
+	$(PYTHON_EXE) layout/delay_chain_png.py $< doc/delay_chain.png
 
 # Script and logic tests, then sign-off of every configuration
 test: all test-scripts test-fsm test-cosim signoff
@@ -73,4 +90,4 @@ test-cosim: $(BUILD)/todtap_cal.vvp
 	fi
 
 clean:
-	rm -rf $(BUILD)/todtap_cal.vvp $(BUILD)/todtap_cal_tb.vvp $(COSIM)
+	rm -rf $(BUILD)/todtap_cal.vvp $(BUILD)/todtap_cal_tb.vvp $(COSIM) $(BUILD)/layout $(BUILD)/delay_chain.gds

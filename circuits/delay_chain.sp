@@ -1,23 +1,22 @@
 * todtap delay chain
 
 * Starved inverter. The starve devices sit at the rails and the switches at the
-* output, so the output node carries only the small switch drains. The node
-* between a starve device and its switch is kept to a folded 2 to 5 um device
-* so that little charge jumps onto the output when the switch closes.
+* output. Minimum length keeps the stack fast when the starve gates are fully
+* on, so the starve current and not the devices sets the delay.
 .subckt chain_inverter in out vbn vbp vdd vss
-* long for matching and output resistance, five 1 um fingers
-xps p vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=5
-* 2x the NMOS switch for mobility
-xpw out in p vdd sg13_lv_pmos w=1u l=0.13u
-* Small switch. A wider one adds as much gate load to the previous node as it
-* saves in resistance, so the unstarved part of the delay does not shrink.
-xnw out in n vss sg13_lv_nmos w=0.5u l=0.13u
-* long for matching and output resistance, five 0.4 um fingers
-xns n vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=5
+* ten 1.2 um fingers, each equal to the bias's PMOS diode
+xps p vbp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=10
+* twice the NMOS switch for mobility
+xpw out in p vdd sg13_lv_pmos w=2u l=0.13u
+* Wide enough to saturate the starve device early in the edge. Wider switches
+* load the previous node more than they gain, and every node's charge is power.
+xnw out in n vss sg13_lv_nmos w=1u l=0.13u
+* ten 0.6 um fingers, each equal to the bias's NMOS diode
+xns n vbn vss vss sg13_lv_nmos w=6u l=0.13u ng=10
 .ends
 
-* Tap-buffer input load, gates only. It loads each cell's inner node, every dummy
-* output and is the load the tree puts on each tap.
+* Tap-buffer input load, gates only. It loads each cell's inner node and every
+* dummy output, as the tree's tap buffer loads each tap.
 .subckt chain_load in vdd vss
 * equal to the tap buffer's first NMOS
 xn vss in vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -33,19 +32,18 @@ x2 mid out vbn vbp vdd vss chain_inverter
 * nodes, a rising and a falling edge pass the same two transitions in another
 * order, so the chain keeps the duty cycle whatever the N to P current ratio.
 xl mid vdd vss chain_load
-* estimated wire load, a dummy stub equal to the tap's wire
-cwire mid vss 3f
 .ends
 
-.subckt delay_chain in vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 vdd vss
+* The replica head of the arbiter's reference sits in the same row: two start
+* dummies, the cell that gives ref_tap, and a dummy as its next stage, so that
+* ref_tap is driven and loaded as tap0 is.
+.subckt delay_chain in ref_in vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 ref_tap vdd vss
 
 * start dummies
 xstart0 in start0 vbn vbp vdd vss chain_cell
 xstart1 start0 start1 vbn vbp vdd vss chain_cell
 xload_start0 start0 vdd vss chain_load
 xload_start1 start1 vdd vss chain_load
-cwire_start0 start0 vss 3f
-cwire_start1 start1 vss 3f
 
 * cells
 xcell0 start1 tap0 vbn vbp vdd vss chain_cell
@@ -116,72 +114,14 @@ xcell63 tap62 tap63 vbn vbp vdd vss chain_cell
 * end dummy
 xend tap63 end vbn vbp vdd vss chain_cell
 xload_end end vdd vss chain_load
-cwire_end end vss 3f
 
-* estimated wire loads, taps to the tree edge (15 um of Metal2 each); the
-* dummy outputs above carry the same
-cwire0 tap0 vss 3f
-cwire1 tap1 vss 3f
-cwire2 tap2 vss 3f
-cwire3 tap3 vss 3f
-cwire4 tap4 vss 3f
-cwire5 tap5 vss 3f
-cwire6 tap6 vss 3f
-cwire7 tap7 vss 3f
-cwire8 tap8 vss 3f
-cwire9 tap9 vss 3f
-cwire10 tap10 vss 3f
-cwire11 tap11 vss 3f
-cwire12 tap12 vss 3f
-cwire13 tap13 vss 3f
-cwire14 tap14 vss 3f
-cwire15 tap15 vss 3f
-cwire16 tap16 vss 3f
-cwire17 tap17 vss 3f
-cwire18 tap18 vss 3f
-cwire19 tap19 vss 3f
-cwire20 tap20 vss 3f
-cwire21 tap21 vss 3f
-cwire22 tap22 vss 3f
-cwire23 tap23 vss 3f
-cwire24 tap24 vss 3f
-cwire25 tap25 vss 3f
-cwire26 tap26 vss 3f
-cwire27 tap27 vss 3f
-cwire28 tap28 vss 3f
-cwire29 tap29 vss 3f
-cwire30 tap30 vss 3f
-cwire31 tap31 vss 3f
-cwire32 tap32 vss 3f
-cwire33 tap33 vss 3f
-cwire34 tap34 vss 3f
-cwire35 tap35 vss 3f
-cwire36 tap36 vss 3f
-cwire37 tap37 vss 3f
-cwire38 tap38 vss 3f
-cwire39 tap39 vss 3f
-cwire40 tap40 vss 3f
-cwire41 tap41 vss 3f
-cwire42 tap42 vss 3f
-cwire43 tap43 vss 3f
-cwire44 tap44 vss 3f
-cwire45 tap45 vss 3f
-cwire46 tap46 vss 3f
-cwire47 tap47 vss 3f
-cwire48 tap48 vss 3f
-cwire49 tap49 vss 3f
-cwire50 tap50 vss 3f
-cwire51 tap51 vss 3f
-cwire52 tap52 vss 3f
-cwire53 tap53 vss 3f
-cwire54 tap54 vss 3f
-cwire55 tap55 vss 3f
-cwire56 tap56 vss 3f
-cwire57 tap57 vss 3f
-cwire58 tap58 vss 3f
-cwire59 tap59 vss 3f
-cwire60 tap60 vss 3f
-cwire61 tap61 vss 3f
-cwire62 tap62 vss 3f
-cwire63 tap63 vss 3f
+* replica head
+xhead0 ref_in head0 vbn vbp vdd vss chain_cell
+xhead1 head0 head1 vbn vbp vdd vss chain_cell
+xhead2 head1 ref_tap vbn vbp vdd vss chain_cell
+xhead3 ref_tap head_end vbn vbp vdd vss chain_cell
+xload_head0 head0 vdd vss chain_load
+xload_head1 head1 vdd vss chain_load
+xload_head_end head_end vdd vss chain_load
+
 .ends
