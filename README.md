@@ -125,9 +125,10 @@ pending list in signoff/pending.
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block, and todtap.sp, which wires them |
+| layout/ | the Magic script that draws the delay chain, and the script for its image |
 | rtl/ | the calibration FSM in SystemVerilog |
 | benches/ | ngspice testbenches, and the FSM's d_cosim include |
 | scripts/ | Tcl scripts that compute the figures from the benches' waveforms |
 | tests/ | tests of the scripts and of the FSM, with their inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes and the delay chain's layout |
