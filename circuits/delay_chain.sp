@@ -32,8 +32,6 @@ x2 mid out vbn vbp vdd vss chain_inverter
 * nodes, a rising and a falling edge pass the same two transitions in another
 * order, so the chain keeps the duty cycle whatever the N to P current ratio.
 xl mid vdd vss chain_load
-* estimated wire, a stub equal to the tap's wire
-cwire mid vss 1.5f
 .ends
 
 * The replica head of the arbiter's reference sits in the same row: two start
@@ -126,77 +124,4 @@ xload_head0 head0 vdd vss chain_load
 xload_head1 head1 vdd vss chain_load
 xload_head_end head_end vdd vss chain_load
 
-* Estimated wires, 6 um of Metal2 from each cell output to the row edge and
-* its local Metal1, 1.5 fF on every tap and every dummy output alike
-cwire_start0 start0 vss 1.5f
-cwire_start1 start1 vss 1.5f
-cwire_end end vss 1.5f
-cwire_head0 head0 vss 1.5f
-cwire_head1 head1 vss 1.5f
-cwire_ref_tap ref_tap vss 1.5f
-cwire_head_end head_end vss 1.5f
-cwire_tap0 tap0 vss 1.5f
-cwire_tap1 tap1 vss 1.5f
-cwire_tap2 tap2 vss 1.5f
-cwire_tap3 tap3 vss 1.5f
-cwire_tap4 tap4 vss 1.5f
-cwire_tap5 tap5 vss 1.5f
-cwire_tap6 tap6 vss 1.5f
-cwire_tap7 tap7 vss 1.5f
-cwire_tap8 tap8 vss 1.5f
-cwire_tap9 tap9 vss 1.5f
-cwire_tap10 tap10 vss 1.5f
-cwire_tap11 tap11 vss 1.5f
-cwire_tap12 tap12 vss 1.5f
-cwire_tap13 tap13 vss 1.5f
-cwire_tap14 tap14 vss 1.5f
-cwire_tap15 tap15 vss 1.5f
-cwire_tap16 tap16 vss 1.5f
-cwire_tap17 tap17 vss 1.5f
-cwire_tap18 tap18 vss 1.5f
-cwire_tap19 tap19 vss 1.5f
-cwire_tap20 tap20 vss 1.5f
-cwire_tap21 tap21 vss 1.5f
-cwire_tap22 tap22 vss 1.5f
-cwire_tap23 tap23 vss 1.5f
-cwire_tap24 tap24 vss 1.5f
-cwire_tap25 tap25 vss 1.5f
-cwire_tap26 tap26 vss 1.5f
-cwire_tap27 tap27 vss 1.5f
-cwire_tap28 tap28 vss 1.5f
-cwire_tap29 tap29 vss 1.5f
-cwire_tap30 tap30 vss 1.5f
-cwire_tap31 tap31 vss 1.5f
-cwire_tap32 tap32 vss 1.5f
-cwire_tap33 tap33 vss 1.5f
-cwire_tap34 tap34 vss 1.5f
-cwire_tap35 tap35 vss 1.5f
-cwire_tap36 tap36 vss 1.5f
-cwire_tap37 tap37 vss 1.5f
-cwire_tap38 tap38 vss 1.5f
-cwire_tap39 tap39 vss 1.5f
-cwire_tap40 tap40 vss 1.5f
-cwire_tap41 tap41 vss 1.5f
-cwire_tap42 tap42 vss 1.5f
-cwire_tap43 tap43 vss 1.5f
-cwire_tap44 tap44 vss 1.5f
-cwire_tap45 tap45 vss 1.5f
-cwire_tap46 tap46 vss 1.5f
-cwire_tap47 tap47 vss 1.5f
-cwire_tap48 tap48 vss 1.5f
-cwire_tap49 tap49 vss 1.5f
-cwire_tap50 tap50 vss 1.5f
-cwire_tap51 tap51 vss 1.5f
-cwire_tap52 tap52 vss 1.5f
-cwire_tap53 tap53 vss 1.5f
-cwire_tap54 tap54 vss 1.5f
-cwire_tap55 tap55 vss 1.5f
-cwire_tap56 tap56 vss 1.5f
-cwire_tap57 tap57 vss 1.5f
-cwire_tap58 tap58 vss 1.5f
-cwire_tap59 tap59 vss 1.5f
-cwire_tap60 tap60 vss 1.5f
-cwire_tap61 tap61 vss 1.5f
-cwire_tap62 tap62 vss 1.5f
-cwire_tap63 tap63 vss 1.5f
 .ends
