@@ -1,6 +1,6 @@
 todtap main function, range A
 
-* Bursts of two clock cycles, one burst per code, 34 ns apart. The clock
+* Bursts of two clock cycles, one burst per code, 24 ns apart. The clock
 * idles low between bursts for longer than the slowest line, so each output
 * edge belongs to its own burst. The code changes 2 ns before each burst.
 
@@ -10,17 +10,17 @@ vss vss 0 0
 iref 0 iref_pin 20u
 rref iref_pin 0 1meg
 
-* clock bursts at 4, 38, 72 and 106 ns
+* clock bursts at 4, 28, 52 and 76 ns
 vclk clk_src 0 pwl(0 0
 + 4n 0 4.1n {vdd} 6.5n {vdd} 6.6n 0 9n 0 9.1n {vdd} 11.5n {vdd} 11.6n 0
-+ 38n 0 38.1n {vdd} 40.5n {vdd} 40.6n 0 43n 0 43.1n {vdd} 45.5n {vdd} 45.6n 0
-+ 72n 0 72.1n {vdd} 74.5n {vdd} 74.6n 0 77n 0 77.1n {vdd} 79.5n {vdd} 79.6n 0
-+ 106n 0 106.1n {vdd} 108.5n {vdd} 108.6n 0 111n 0 111.1n {vdd} 113.5n {vdd} 113.6n 0)
++ 28n 0 28.1n {vdd} 30.5n {vdd} 30.6n 0 33n 0 33.1n {vdd} 35.5n {vdd} 35.6n 0
++ 52n 0 52.1n {vdd} 54.5n {vdd} 54.6n 0 57n 0 57.1n {vdd} 59.5n {vdd} 59.6n 0
++ 76n 0 76.1n {vdd} 78.5n {vdd} 78.6n 0 81n 0 81.1n {vdd} 83.5n {vdd} 83.6n 0)
 xclk clk clk_src vdd 0 sg13g2_buf_4
 
 * codes 0, 21, 42 and 63: bits 0, 2 and 4 follow one source, bits 1, 3 and 5 the other
-vsel_even even_src 0 pwl(0 0 36n 0 36.1n {vdd} 70n {vdd} 70.1n 0 104n 0 104.1n {vdd})
-vsel_odd odd_src 0 pwl(0 0 70n 0 70.1n {vdd})
+vsel_even even_src 0 pwl(0 0 26n 0 26.1n {vdd} 50n {vdd} 50.1n 0 74n 0 74.1n {vdd})
+vsel_odd odd_src 0 pwl(0 0 50n 0 50.1n {vdd})
 xsel0 sel0 even_src vdd 0 sg13g2_buf_4
 xsel1 sel1 odd_src vdd 0 sg13g2_buf_4
 xsel2 sel2 even_src vdd 0 sg13g2_buf_4
@@ -51,7 +51,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(edge_out)
-tran 20p 140n
+tran 20p 100n
 wrdata function.txt v(clk) v(edge_out)
 rusage all
 .endc

@@ -24,6 +24,42 @@ allows: range B must still span 10.4 ns at ff and 1.32 V with half of it.
 The result is a longer range-A span (about 12 ns at tt) and a span ratio
 near 1.3. The range-A step at ss misses the stretch row.
 
+Cell delay set by its own devices
+---------------------------------
+
+Failure: the first cut's cell stepped 161 ps at tt with its starve gates
+tied to the rails against 197 ps starved, so the range bit moved the step
+by 24% at tt and 15% at ss, and the range-A line spanned 18.8 ns at ss.
+
+Cause: 0.5 um starve devices in series with 0.5 and 1 um switches and
+heavy nodes. The stack was slow even fully on, and the starve devices
+worked in triode while the switch limited the edge.
+
+Fix: a 10-cell chain was simulated in plain ngspice at all four corners and
+both supply ends, with the range-A current fitted each time so that range B
+spanned 10.9 ns at its shortest condition (ff, 1.32 V), and the spans taken
+as 63 steps. The figures that set the sizes were:
+
+- With the sizes the architecture gives for its trial (starve devices 2 and
+  4 um at 0.13 um, switches 1 and 2 um) and the bias ratio of the first cut,
+  the fully-on step at ss was 155 ps a cell, close to the starved step, so
+  that cell could not reach a ratio of 1.3 there.
+- A plain inverter pair with the same loads stepped 111 ps a cell at ss,
+  the floor that no starved cell of these loads can beat.
+- Starve devices of ten 0.6 um (N) and ten 1.2 um (P) fingers at 0.13 um,
+  with switches of 1 um (N) and 2 um (P) at the output, gave a smallest span
+  ratio of 1.342 (ss, 1.08 V), a longest range-A span of 11.7 ns (ss_cold,
+  1.08 V) and a fully-on step of 126 ps at ss. More fingers (eight, twelve)
+  gave ratios of 1.30 and 1.35, 0.18 um starve devices 1.33, and switches
+  of 1.5 and 3 um with sixteen fingers 1.38 at 0.70 mW of chain power
+  against 0.51 mW.
+
+The chain uses the ten-finger cell. Each finger equals the bias's diode, so
+the mirror ratio is ten (200 uA in range A). On the 64-cell chain,
+chain_ratio gives a span ratio of 1.346 (ss, 1.08 V) to 1.563 (ff, 1.32 V),
+and linearity_a a range-A span of 7.17 ns (ff, 1.32 V) to 12.0 ns (ss_cold,
+1.08 V), in ``signoff sim`` runs of the schematic with estimated wires.
+
 Rise and fall spans differed
 ----------------------------
 
