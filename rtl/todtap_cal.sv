@@ -14,11 +14,24 @@ module todtap_cal (
     output logic       cal_busy
 );
 
-    localparam logic [4:0] LastBusyCycle = 5'd15;
+    // Trial and exit timing
+    // The launch block sets its start flop one cycle after cal_mode rises,
+    // launches on the next edge and raises launch_ref one cycle later. early
+    // is read on the rising edge after launch_ref, because a falling-edge
+    // read would move with the clock's duty. cal_busy stays high for
+    // BusyTail cycles after the last read, so the line is empty when it falls.
+    localparam int TrialCycles = 3;
+    localparam int BusyTail    = 4;
+    localparam int Trials      = 6;
+    localparam int FirstRead   = 4;
+    localparam int LastRead    = FirstRead + (Trials - 1) * TrialCycles;
+    localparam int LastCycle   = LastRead + BusyTail;
 
     logic [1:0] reset_sync;
     logic       reset_n;
     logic [4:0] cycle;
+    logic       read_due;
+    logic       early_read;
     logic [5:0] trial;
     logic [5:0] probe;
     logic [5:0] decided;
@@ -34,6 +47,7 @@ module todtap_cal (
     assign reset_n = reset_sync[1];
 
     // Count cycles from the start pulse
+    // cycle holds k between Rk and R(k+1), where R0 samples cal_start.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             cal_busy <= 1'b0;
@@ -42,17 +56,28 @@ module todtap_cal (
             cal_busy <= cal_start;
             cycle    <= 5'd0;
         end else begin
-            cal_busy <= (cycle != LastBusyCycle);
+            cal_busy <= (cycle != 5'(LastCycle - 1));
             cycle    <= cycle + 5'd1;
         end
     end
 
+    // Sample the arbiter on rising edges
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) early_read <= 1'b0;
+        else          early_read <= early;
+    end
+
+    // Flag the cycles that follow a read
+    always_comb begin
+        read_due = 1'b0;
+        for (int index = 0; index < Trials; index++)
+            if (cycle == 5'(FirstRead + index * TrialCycles)) read_due = 1'b1;
+    end
+
     // Resolve the bit under test
-    assign decided = (early ? trial : (trial & ~probe)) | (probe >> 1);
+    assign decided = (early_read ? trial : (trial & ~probe)) | (probe >> 1);
 
     // Search on falling edges
-    // The counter and cal_busy change on rising edges, so they are half a
-    // cycle old here. Even counts after the start are the sampling edges.
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
             cal_mode <= 1'b0;
@@ -63,7 +88,7 @@ module todtap_cal (
             cal_mode <= 1'b1;
             trial    <= 6'b100000;
             probe    <= 6'b100000;
-        end else if (cal_mode && !cycle[0]) begin
+        end else if (cal_mode && read_due) begin
             trial <= decided;
             probe <= probe >> 1;
             if (probe[0]) begin

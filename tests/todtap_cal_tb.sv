@@ -4,12 +4,26 @@
 
 module todtap_cal_tb;
 
-    // Cycles checked after the start pulse
-    localparam int CheckCycles = 20;
+    // Calibration timing, counted in cycles from R0
+    localparam int TrialCycles = 3;
+    localparam int BusyTail    = 4;
+    localparam int Trials      = 6;
+    localparam int FirstLaunch = 2;
+    localparam int FirstRead   = FirstLaunch + 2;
+    localparam int LastRead    = FirstRead + (Trials - 1) * TrialCycles;
+    localparam int BusyFall    = LastRead + BusyTail;
+    localparam int CheckCycles = BusyFall + 3;
 
-    // Start pulses sampled at R1, R3, R12, R15 and R16
-    localparam logic [31:0] NoPulses = 32'd0;
-    localparam logic [31:0] BusyPulses = 32'h0001_900a;
+    // Start pulses while busy, bit n raises cal_start for R(n)
+    // R1, R3, R12, R15, R16, R22 and R23 are all inside the calibration.
+    localparam logic [31:0] NoPulses   = 32'd0;
+    localparam logic [31:0] BusyPulses = 32'h00c1_900a;
+
+    // Arbiter model timing, in fractions of a period after the launch_ref
+    // edge. early carries the wrong answer outside this window, so a read on
+    // any edge other than R(4+3n) corrupts the result.
+    localparam int WindowOpenTenths  = 6;
+    localparam int WindowCloseTenths = 12;
 
     int period_ps = 5000;
     int step_ps   = 100;
@@ -28,12 +42,17 @@ module todtap_cal_tb;
     logic       cal_busy;
 
     int         seed          = 20241;
-    logic       divider       = 1'b0;
+    logic       mode_retimed  = 1'b0;
+    logic       start_flop    = 1'b0;
+    logic       launch_flop   = 1'b0;
+    logic       ref_flop      = 1'b0;
     logic [5:0] launch_code   = 6'd0;
     logic       launch_answer = 1'b0;
+    logic       in_flight     = 1'b0;
     int         launches      = 0;
     logic [5:0] launched [0:7];
-    event       launch;
+    time        launch_time [0:7];
+    event       reference;
 
     todtap_cal dut (
         .clk      (clk),
@@ -50,28 +69,44 @@ module todtap_cal_tb;
     // Generate the clock
     initial forever #(period_ps / 2) clk = ~clk;
 
-    // Model the launch divider and arbiter
-    // Outside the window in which the arbiter has settled, early carries the
-    // wrong answer, so a sample taken on any other edge corrupts the result.
+    // Model the launch block
+    // cal_mode passes to the divider only while clk and the launch rail are
+    // low, and the divider is a ring of start, launch and reference flops.
     always @(posedge clk) begin
-        if (!cal_mode) begin
-            divider = 1'b0;
-        end else begin
-            if (!divider) begin
-                launch_code = sel_tree;
-                launch_answer = (launch_code * step_ps <= period_ps);
-                if (launches < 8) launched[launches] = launch_code;
-                launches++;
-                early = !launch_answer;
-                -> launch;
+        logic next_start, next_launch, next_ref;
+
+        if (!launch_flop) mode_retimed = cal_mode;
+        next_start  = mode_retimed && !launch_flop && !start_flop;
+        next_launch = mode_retimed && start_flop;
+        next_ref    = mode_retimed && launch_flop;
+
+        if (next_launch) begin
+            launch_code   = sel_tree;
+            launch_answer = (int'(launch_code) * step_ps <= period_ps);
+            if (launches < 8) begin
+                launched[launches]    = launch_code;
+                launch_time[launches] = $time;
             end
-            divider = !divider;
+            launches++;
+            in_flight = 1'b1;
+
+            // Hold the wrong answer from shortly after the launch edge
+            early <= #(period_ps / 5) !launch_answer;
         end
+        if (next_ref) -> reference;
+
+        start_flop  = next_start;
+        launch_flop = next_launch;
+        ref_flop    = next_ref;
     end
 
-    always @(launch) begin
-        #(period_ps + 100) early = launch_answer;
-        #(period_ps / 2) early = !launch_answer;
+    // Model the arbiter
+    always @(reference) begin
+        logic answer;
+        answer = launch_answer;
+        #(period_ps * WindowOpenTenths / 10) early = answer;
+        #(period_ps * (10 - WindowOpenTenths) / 10) in_flight = 1'b0;
+        #(period_ps * (WindowCloseTenths - 10) / 10) early = !answer;
     end
 
     // Record a failure
@@ -111,6 +146,12 @@ module todtap_cal_tb;
         end
     end
 
+    // Check that the tree code holds while an edge is in flight
+    always @(sel_tree) begin
+        if (in_flight && cal_mode === 1'b1) fail($sformatf("sel_tree changed to %b with the edge of code %b in flight",
+                                      sel_tree, launch_code));
+    end
+
     // Change sel on falling edges
     always @(negedge clk) sel <= 6'($random(seed));
 
@@ -120,12 +161,12 @@ module todtap_cal_tb;
         return (count > 63) ? 6'd63 : 6'(count);
     endfunction
 
-    // Expected trial code of one trial
+    // Expected code of trial index, counted from 1
     function automatic logic [5:0] expected_trial(input int index, input int step, input int period);
         logic [5:0] code = 6'd0;
         for (int bit_index = 5; bit_index > 6 - index; bit_index--) begin
             code[bit_index] = 1'b1;
-            if (code * step > period) code[bit_index] = 1'b0;
+            if (int'(code) * step > period) code[bit_index] = 1'b0;
         end
         code[6 - index] = 1'b1;
         return code;
@@ -144,64 +185,93 @@ module todtap_cal_tb;
         cal_start <= 1'b0;
     endtask
 
+    // Assert reset mid-cycle and release it mid-cycle
+    task automatic reset_pulse(input int hold_cycles);
+        @(posedge clk);
+        #1300 rst_n = 1'b0;
+        idle_cycles(hold_cycles);
+        #1200 rst_n = 1'b1;
+    endtask
+
     // Run one calibration and check every half cycle
-    // Half cycle h follows R(h/2) for even h and F(h/2) for odd h.
+    // Half cycle h follows R(h/2) for even h and F(h/2) for odd h. With
+    // after_reset set, reset is pulsed first and cal_start is sampled on the
+    // first rising edge after the release synchroniser lets go.
     task automatic calibrate(input string name, input int step, input int period,
-                             input logic [31:0] busy_pulses);
-        logic [5:0] previous_taps = taps;
+                             input logic [31:0] busy_pulses, input bit after_reset);
+        logic [5:0] previous_taps;
         logic [5:0] result = expected_taps(step, period);
         logic [5:0] want_tree;
         logic       want_mode;
         int         trial_index;
+        time        start_time;
 
         step_ps = step;
         period_ps = period;
-        launches = 0;
-        idle_cycles(2);
 
+        if (after_reset) begin
+            reset_pulse(3);
+            @(posedge clk);
+            expect_value("cal_busy in the synchroniser delay", 6'(cal_busy), 6'd0);
+            @(posedge clk);
+        end else begin
+            idle_cycles(2);
+        end
+
+        previous_taps = taps;
         expect_value("cal_busy before start", 6'(cal_busy), 6'd0);
         @(negedge clk);
+        launches = 0;
         cal_start <= 1'b1;
 
         for (int half = 0; half < 2 * CheckCycles; half++) begin
             if (half % 2 == 0) @(posedge clk);
             else               @(negedge clk);
+            if (half == 0) start_time = $time;
 
             // Drive start pulses while busy
-            // Bit n of busy_pulses raises cal_start for R(n).
             if (half % 2 == 1) cal_start <= busy_pulses[half / 2 + 1];
 
             #1;
-            want_mode = (half >= 1 && half < 25);
-            trial_index = (half + 3) / 4;
+            want_mode = (half >= 1 && half < 2 * LastRead + 1);
+            trial_index = (half < 2 * FirstRead + 1) ? 1
+                        : (half - 2 * FirstRead - 1) / (2 * TrialCycles) + 2;
             want_tree = want_mode ? expected_trial(trial_index, step, period) : sel;
-            expect_value($sformatf("cal_busy after half cycle %0d", half), 6'(cal_busy), 6'(half < 32));
-            expect_value($sformatf("cal_mode after half cycle %0d", half), 6'(cal_mode), 6'(want_mode));
+            expect_value($sformatf("cal_busy after half cycle %0d", half), 6'(cal_busy),
+                         6'(half < 2 * BusyFall));
+            expect_value($sformatf("cal_mode after half cycle %0d", half), 6'(cal_mode),
+                         6'(want_mode));
             expect_value($sformatf("sel_tree after half cycle %0d", half), sel_tree, want_tree);
             expect_value($sformatf("taps after half cycle %0d", half), taps,
-                         (half < 25) ? previous_taps : result);
+                         (half < 2 * LastRead + 1) ? previous_taps : result);
         end
 
-        // Check the launched codes
+        // Check the launched codes and their edges
         checks++;
-        if (launches != 6) fail($sformatf("%0d launches, expected 6", launches));
-        for (int index = 0; index < 6 && index < launches; index++)
+        if (launches != Trials) fail($sformatf("%0d launches, expected %0d", launches, Trials));
+        for (int index = 0; index < Trials && index < launches; index++) begin
             expect_value($sformatf("code of launch %0d", index + 1), launched[index],
                          expected_trial(index + 1, step, period));
+            checks++;
+            if (launch_time[index] != start_time + (FirstLaunch + index * TrialCycles) * period)
+                fail($sformatf("launch %0d at %0t ps, expected R%0d", index + 1,
+                               launch_time[index], FirstLaunch + index * TrialCycles));
+        end
 
-        $display("case %-28s step %4d ps  period %5d ps  taps %2d  expected %2d  failures so far %0d",
+        $display("case %-30s step %4d ps  period %5d ps  taps %2d  expected %2d  failures so far %0d",
                  name, step, period, taps, result, failures);
     endtask
 
     // Reset in the middle of a calibration
-    task automatic reset_during_search();
+    // Reset is asserted after R(cycles) plus offset_ps, counted from R0.
+    task automatic reset_during_search(input int cycles, input int offset_ps);
         step_ps = 100;
         period_ps = 5000;
         idle_cycles(2);
         pulse_start();
-        repeat (4) @(posedge clk);
-        #1300;
-        expect_value("cal_mode before reset", 6'(cal_mode), 6'd1);
+        repeat (cycles) @(posedge clk);
+        #(offset_ps);
+        expect_value("cal_busy before reset", 6'(cal_busy), 6'd1);
         rst_n = 1'b0;
         #1;
         expect_value("cal_mode in reset", 6'(cal_mode), 6'd0);
@@ -216,6 +286,7 @@ module todtap_cal_tb;
             expect_value("cal_mode in reset", 6'(cal_mode), 6'd0);
             expect_value("cal_busy in reset", 6'(cal_busy), 6'd0);
             expect_value("taps in reset", taps, 6'd0);
+            expect_value("sel_tree in reset", sel_tree, sel);
         end
 
         // Release reset mid-cycle and pulse start during the synchroniser delay
@@ -225,14 +296,15 @@ module todtap_cal_tb;
         cal_start <= 1'b1;
         repeat (2) @(negedge clk);
         cal_start <= 1'b0;
-        repeat (4) begin
+        repeat (6) begin
             @(clk);
             #1;
             expect_value("cal_busy after release", 6'(cal_busy), 6'd0);
             expect_value("cal_mode after release", 6'(cal_mode), 6'd0);
+            expect_value("sel_tree after release", sel_tree, sel);
         end
-        $display("case %-28s outputs idle in reset and during release, failures so far %0d",
-                 "reset during search", failures);
+        $display("case %-30s R%0d + %4d ps, idle in reset and during release, failures so far %0d",
+                 "reset during search", cycles, offset_ps, failures);
     endtask
 
     // Run the cases
@@ -248,21 +320,29 @@ module todtap_cal_tb;
         rst_n = 1'b1;
         idle_cycles(4);
         expect_value("taps after reset", taps, 6'd0);
-        $display("case %-28s outputs idle, failures so far %0d", "power-on reset", failures);
+        $display("case %-30s outputs idle, failures so far %0d", "power-on reset", failures);
 
-        calibrate("answer 50", 100, 5000, NoPulses);
-        calibrate("span below one period", 70, 5000, NoPulses);
-        calibrate("answer 0", 6000, 5000, NoPulses);
-        calibrate("exact fit 32", 156, 5000, NoPulses);
-        calibrate("just short of 32", 157, 5000, NoPulses);
-        calibrate("answer 1", 2600, 5000, NoPulses);
-        calibrate("start ignored while busy", 80, 5000, BusyPulses);
-        calibrate("range B answer 50", 200, 10000, NoPulses);
-        calibrate("range B span below period", 100, 10000, NoPulses);
-        reset_during_search();
-        calibrate("after mid-search reset", 100, 5000, NoPulses);
-        calibrate("taps from 50 to 0", 6000, 5000, NoPulses);
-        calibrate("taps from 0 to 63", 70, 5000, NoPulses);
+        calibrate("start after reset release", 100, 5000, NoPulses, 1'b1);
+        calibrate("span below one period", 70, 5000, NoPulses, 1'b0);
+        calibrate("answer 0", 6000, 5000, NoPulses, 1'b0);
+        calibrate("exact fit 32", 156, 5000, NoPulses, 1'b0);
+        calibrate("just short of 32", 157, 5000, NoPulses, 1'b0);
+        calibrate("answer 1", 2600, 5000, NoPulses, 1'b0);
+        calibrate("answer 21", 235, 5000, NoPulses, 1'b0);
+        calibrate("answer 42", 118, 5000, NoPulses, 1'b0);
+        calibrate("start ignored while busy", 80, 5000, BusyPulses, 1'b0);
+        calibrate("range B answer 50", 200, 10000, NoPulses, 1'b0);
+        calibrate("range B span below period", 100, 10000, NoPulses, 1'b0);
+        reset_during_search(1, 1300);
+        reset_during_search(2, 3700);
+        reset_during_search(4, 1300);
+        reset_during_search(9, 3700);
+        reset_during_search(19, 3700);
+        reset_during_search(21, 1300);
+        calibrate("after mid-search reset", 100, 5000, NoPulses, 1'b0);
+        calibrate("taps from 50 to 0", 6000, 5000, NoPulses, 1'b0);
+        calibrate("taps from 0 to 63", 70, 5000, NoPulses, 1'b0);
+        calibrate("range B start after reset", 180, 10000, NoPulses, 1'b1);
 
         $display("checks = %0d", checks);
         $display("unknown_outputs = %0d", unknowns);

@@ -44,7 +44,7 @@ aearly_dac [early_d] [early] early_dac
 
 .control
 set num_threads=1
-tran 5p 130n
+tran 5p 160n
 
 * Read the result and the idle tree code
 let last = length(time) - 1
@@ -95,17 +95,17 @@ if (mode_rise_delay gt 0) and (mode_rise_delay lt 0.3n)
 else
   echo "error: cal_mode rises at $&mode_rise s, expected F0 = 37.575 ns"
 end
-let mode_fall_delay = mode_fall - 97.575n
+let mode_fall_delay = mode_fall - 132.575n
 if (mode_fall_delay gt 0) and (mode_fall_delay lt 0.3n)
   let open = open - 1
 else
-  echo "error: cal_mode falls at $&mode_fall s, expected F12 = 97.575 ns"
+  echo "error: cal_mode falls at $&mode_fall s, expected F19 = 132.575 ns"
 end
-let busy_fall_delay = busy_fall - 115.025n
+let busy_fall_delay = busy_fall - 150.025n
 if (busy_fall_delay gt 0) and (busy_fall_delay lt 0.3n)
   let open = open - 1
 else
-  echo "error: cal_busy falls at $&busy_fall s, expected R16 = 115.025 ns"
+  echo "error: cal_busy falls at $&busy_fall s, expected R23 = 150.025 ns"
 end
 
 if open eq 0
