@@ -204,7 +204,7 @@ while k < nper - 1
   end
   let k = k + 1
 end
-if (failed = 0) & (pairs > 9) & (bench_errors = 0)
+if (failed = 0) & (pairs = launches) & (pairs > 9) & (bench_errors = 0)
   let worst = worst*1e12
   echo "ref_offset_ps = $&worst"
 else
