@@ -14,32 +14,28 @@ COSIM := $(BUILD)/cosim
 
 all: $(BUILD)/todtap_cal.vvp $(BUILD)/delay_chain.gds
 
-# Whole circuit at tt, one bench at a time, then the results table
-SIM_BENCHES := function duty power calib_a linearity_a linearity_b
-sim: all
-	@for bench in $(SIM_BENCHES); do \
-		echo "== $$bench at tt"; \
-		signoff sim signoff/todtap.toml $$bench --corner tt --samples 0 || exit 1; \
-	done
-	@for bench in $(SIM_BENCHES); do \
-		echo; echo "== $$bench"; \
-		cat $(BUILD)/signoff/todtap.sim.$$bench/spec/table.md; \
-	done
-
-# Delay chain layout in Magic, from the kit's device generators
-$(BUILD)/delay_chain.gds: layout/delay_chain.tcl
-	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set"; exit 1; }
-	rm -rf $(BUILD)/layout $@
-	mkdir -p $(BUILD)/layout
-	cd $(BUILD)/layout && $(MAGIC) -dnull -noconsole \
-		-rcfile $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc \
-		../../layout/delay_chain.tcl < /dev/null > delay_chain.log 2>&1
-	@grep '^delay_chain:' $(BUILD)/layout/delay_chain.log
-	@test -s $@ || { tail -20 $(BUILD)/layout/delay_chain.log; echo "layout: no GDS written"; exit 1; }
-
-# Layout image for the documents
-layout-png: $(BUILD)/delay_chain.gds
-	$(PYTHON_EXE) layout/delay_chain_png.py $< doc/delay_chain.png
+# Whole circuit at tt, side by side with one run folder each, then the
+# results table and the wall time
+SIM_BENCHES := calib_a function duty power linearity_a linearity_b chain_ratio
+SIM_OUT := $(BUILD)/sim
+sim: all $(BUILD)/delay_chain.gds
+	@rm -rf $(SIM_OUT); mkdir -p $(SIM_OUT)
+	@start=$$(date +%s); \
+	for bench in $(SIM_BENCHES); do \
+		echo "== starting $$bench at tt"; \
+		( signoff sim signoff/todtap.toml $$bench --corner tt --samples 0 \
+			--out $(SIM_OUT)/$$bench > $(SIM_OUT)/$$bench.log 2>&1; \
+			echo $$? > $(SIM_OUT)/$$bench.status ) & \
+	done; \
+	wait; \
+	failed=0; \
+	for bench in $(SIM_BENCHES); do \
+		echo; echo "== $$bench (exit $$(cat $(SIM_OUT)/$$bench.status))"; \
+		cat $(SIM_OUT)/$$bench/spec/table.md 2>/dev/null || tail -5 $(SIM_OUT)/$$bench.log; \
+		test "$$(cat $(SIM_OUT)/$$bench.status)" = 0 || failed=1; \
+	done; \
+	echo; echo "make sim wall time: $$(( $$(date +%s) - start )) s"; \
+	exit $$failed
 
 # Script and logic tests, then sign-off of every configuration
 test: all test-scripts test-fsm test-cosim signoff
@@ -48,11 +44,24 @@ test-scripts:
 	tclsh tests/all.tcl
 
 signoff: all
+	@mkdir -p $(BUILD)
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config (log in $(BUILD)/signoff.$$name.log)"; \
+		( signoff run $$config > $(BUILD)/signoff.$$name.log 2>&1; \
+			echo $$? > $(BUILD)/signoff.$$name.status ) & \
+	done; \
+	wait; \
+	failed=0; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		name=$$(basename $$config .toml); \
+		echo; echo "== $$config"; \
+		cat $(BUILD)/signoff.$$name.log; \
+		test "$$(cat $(BUILD)/signoff.$$name.status)" = 0 || failed=1; \
+	done; \
+	exit $$failed
 
 # FSM image for d_cosim
 $(BUILD)/todtap_cal.vvp: rtl/todtap_cal.sv

@@ -205,11 +205,16 @@ Cause: three things, read from the ss waveforms of calib_a.
 - With one launch every two periods, a tap whose delay is over two periods
   sees the previous trial's edge first.
 
-Fix: not made yet. The trial must be longer than the divider's two
-periods: the divider held low between trials, so that the chain is quiet
-for one whole span before each launch edge, and the FSM reading early a
-period later. This needs a divider control from the FSM into launch, and
-is listed as open.
+Fix: each trial now lasts three clock periods. The launch divider is a
+ring of three flip-flops that launches one rising edge at the start of a
+trial and holds launch low for the next two periods, and launch_ref rises
+one period after launch from an equal stage. The FSM reads early on the
+rising clk edge two periods after the launch edge, which leaves the
+reference time to pass the replica head and tree at ss and does not move
+with the clock's duty (a falling-edge read does). The launch block retimes
+cal_mode itself, to the phase where clk and launch are both low, because
+rst_n clears cal_mode at any phase. calib_a prints ``read_margin_ns``, the
+time from the reference's arrival at the arbiter to the read.
 
 Path offset read from the wrong edge
 ------------------------------------
@@ -304,3 +309,58 @@ At ss the bias bench gives a PMOS range-B over range-A ratio of 0.698
 against the project's bound of 0.7: the PMOS diode trim that matches N and
 P in range B leaves no margin there. The bound stays; a change of the trim
 or of the branch headroom (see above) must be checked against it.
+
+Rail drop along the chain
+-------------------------
+
+The chain's vdd and vss rails are TopMetal1, 4.0 um wide and 346.2 um
+long, fed from both ends of the row (layout/delay_chain.tcl). The kit's
+Magic extraction rules give TopMetal1 18 mOhm per square at the typical
+corner and 21 mOhm at the high corner. At the high corner one rail is
+86.6 squares, or 1.82 Ohm end to end.
+
+The chain draws about 0.43 mA in range A at 200 MHz and tt (the 10-cell
+study scaled to 71 cells, 0.51 mW at 1.2 V). With 0.5 mA taken as a bound
+and spread evenly along a rail fed from both ends, the drop at the middle
+is I R / 8 = 0.5 mA x 1.82 Ohm / 8 = 0.11 mV on each rail, or 0.23 mV
+between vdd and vss. This is inside the 0.5 mV that the architecture sets
+for the rails, so the gradient bends INL by well under 0.1 LSB. The
+Metal1 rails inside each half cell and the via stacks to TopMetal1 carry
+only the current of their own cell and are left out of the figure.
+
+Launch divider state at power-up
+--------------------------------
+
+Failure: the first run of the new launch bench gave four edge errors in
+its first period. The operating point left all three divider flip-flops
+high and the retiming latch at 0.62 V, so launch gave a 1.5 ns pulse and
+launch_ref was high before the first clock edge.
+
+Cause: nothing sets the divider's state before the first clock edges.
+
+Fix: the ring cannot hold its launch rail high, so it clears itself within
+two periods. Edges from the launch block are valid from the third clk edge
+after power-up, and the launch bench checks from there. The calibration
+benches sample cal_start later than that.
+
+Launch bench run time
+---------------------
+
+Failure: the launch bench took 175 CPU-s for 266 ns with a 2 ps largest
+time step.
+
+Cause: the step was far below what the edges need.
+
+Fix: the bench runs with a 10 ps largest step, about 60 CPU-s. A 2 ps rerun
+at ss and ss_cold gave launch_ref offsets within 0.05 ps of the 10 ps
+figures and duty skews within 0.17 ps.
+
+cal_mode near a rising clk edge
+-------------------------------
+
+The retiming latch closes shortly after clk rises. A sweep at tt only,
+outside the bench, cleared cal_mode from 400 ps before to 100 ps after the
+source edge that would launch. No runt appeared, but the launch edge came
+up to about 0.12 ns late. The bench keeps its cal_mode changes at least
+0.5 ns from rising edges, so this window is not tested in CI.
+

@@ -42,7 +42,9 @@ and the test or run that covers it in this project.
        its span at the fastest condition. The unstarved share could not be
        brought under 10% in this process (see the design notes), so the
        span ratio is about 1.3 instead of 1.9.
-     - ``linearity_b`` prints ``span_ratio`` at every corner.
+     - ``chain_ratio`` prints ``span_ratio`` at every corner and both
+       supply ends, held at 1.2 or more by the project's row ``span_ratio``
+       (see R10).
    * - R4
      - The arbiter compared tap k rising with tap 0 falling, so tree and
        replica carried opposite edges, and the divider's high time moved
@@ -83,7 +85,9 @@ and the test or run that covers it in this project.
        which capacitance-only extraction does not show.
      - minor
      - Rails fed from both ends and sized for under 0.5 mV of drop.
-     - Not built yet: the chain layout and the hand calculation come with it.
+     - The drawn rails are TopMetal1, 4 um wide. The hand calculation in
+       the design notes (Rail drop along the chain) gives 0.11 mV on each
+       rail at the middle.
    * - R9
      - A range change settles in hundreds of ns, not 100 ns.
      - minor
@@ -109,3 +113,113 @@ and the test or run that covers it in this project.
        spread of the path delays, held under 10 ps by the project's row
        ``tree_spread``. INL at mux_out with the tree delays of the same
        mismatch sample is still open.
+
+A review of the first whole circuit (R10 to R16 and R22) and a review of
+the revised plan (R17 to R21) followed. Their findings are in the second
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R10
+     - The first cut's cell stepped 161 ps fully on against 197 ps starved
+       at tt, so the range bit moved the step by 15% at ss and range A
+       spanned 18.8 ns (3.8 periods) there.
+     - blocking
+     - Starve devices of ten 0.6 um (N) and 1.2 um (P) fingers at 0.13 um
+       at the rails, 1 and 2 um switches at the output, light nodes, and a
+       mirror ratio of ten (design notes, Cell delay set by its own
+       devices).
+     - Rows ``span_ratio`` (``chain_ratio``, at least 1.2) and
+       ``span_a_max`` (``linearity_a``, at most 13 ns) at every corner and
+       both supply ends. ``chain_ratio`` prints the fully-on step.
+   * - R11
+     - calib_a returned 56 against 16 at ss: the FSM read early 40 ps
+       before the reference arrived, and the trials saw edges left in the
+       3.8-period line.
+     - blocking
+     - One launch per three-period trial into a quiet line, and the read on
+       the rising clk edge two periods after launch.
+     - ``cal_a`` and ``exit_a`` at every corner, and the project's row
+       ``read_margin`` on ``calib_a.read_margin_ns`` (at least 1 ns).
+   * - R12
+     - CI took 51 to 57 minutes before layout, model and flow.
+     - serious
+     - One range per linearity bench, shorter function bursts, a
+       capacitance-only extraction with the fingers of each device merged,
+       calib_b started first.
+     - The README gives every bench's CPU time and the wall time of the
+       clean-clone CI run.
+   * - R13
+     - The bias's PMOS branch ran short of headroom at ss, and bias_ratio_p
+       reached 0.698 against 0.7.
+     - serious
+     - The bias devices share the starve devices' length and finger width.
+       The ratio now has margin. The N and P currents still differ by up
+       to 17% at ss_cold (design notes, N and P starve currents).
+     - ``bias_ratio_n`` and ``bias_ratio_p`` at every corner. The bias bench
+       prints ``np_a_pct`` and ``np_b_pct``.
+   * - R14
+     - INL at the tap nodes leaves out the tree paths.
+     - serious
+     - INL at mux_out from per-code tree delays of the same sample.
+     - Not built yet, listed in signoff/pending (``inl_at_mux_out``).
+   * - R15
+     - ``make sim`` ran six benches one after another.
+     - minor
+     - ``make sim`` runs them side by side, one run folder each.
+     - The README gives the wall time of ``make sim``.
+   * - R16
+     - A select change can put a runt on edge_out.
+     - minor
+     - The datasheet states when sel may change.
+     - Not built yet: the datasheet is listed in signoff/pending.
+   * - R17
+     - Four-period trials would push CI far past its target.
+     - serious
+     - Three-period trials, cal_start in the first cycle after reset,
+       calib_b started first.
+     - Each bench's CPU time and the run's critical path in the README.
+   * - R18
+     - An inner node lighter than its tap splits the rising and falling
+       spans.
+     - serious
+     - The inner node carries a tap-buffer load and a drawn Metal2 stub of
+       the tap wire's length (0.165 fF over its tap in extraction).
+     - ``linearity_a``, ``linearity_b`` and ``chain_ratio`` print the
+       rise-minus-fall span or step at every corner.
+   * - R19
+     - The range-A target contradicted range B's.
+     - serious
+     - Range A follows from range B (10.9 ns at its shortest condition).
+     - Rows ``span_ratio`` and ``span_a_max``.
+   * - R20
+     - The replica head stayed schematic while the chain head was
+       extracted.
+     - serious
+     - The replica head's four cells are part of the delay_chain block,
+       drawn in the chain's row and extracted with it.
+     - ``calib_a`` prints ``path_offset_ps`` at every corner with the
+       extracted chain.
+   * - R21
+     - rst_n during calibration switched the launch mux at any phase.
+     - minor
+     - The launch block retimes cal_mode to the phase where clk and the
+       divider output are low.
+     - The launch bench's mode-change cases clear cal_mode at each phase
+       and count runts and lost edges (``launch_edges``).
+   * - R22
+     - A 45% duty clock moved the FSM's falling-edge read before the
+       arbiter's capture.
+     - serious
+     - The FSM reads early on a rising clk edge, which does not move with
+       the duty.
+     - ``read_margin`` at every corner with a 50% clock. A rising-edge read
+       is independent of the high time, so the duty range needs no run of
+       its own.

@@ -130,6 +130,7 @@ proc tree_delays {name} {
 }
 
 proc main {arguments} {
+    global tie
     lassign [wave::arguments $arguments {-vdd -edge -tree_delays -fall_span}] options files
     if {[llength $files] < 1 || [llength $files] > 2} {
         wave::fail "usage: linearity.tcl \[-vdd V\] \[-edge N\] \[-tree_delays FILE\] \[-fall_span 0|1\] TAPS \[TAPS_OTHER\]"
@@ -172,13 +173,30 @@ proc main {arguments} {
         lappend figures rise_fall_span_ps [expr {($span - $fall_span_s) * 1e12}]
     }
 
-    # compare the span with the other range
+    # take the other range's span ratio and the worse DNL and INL of both
+    # Ties keep the first file's figures.
     if {[llength $files] == 2} {
         set other [lindex $files 1]
         set other_times [tap_times $other $vdd $edge]
-        step $other $other_times
+        set other_lsb [step $other $other_times]
         set other_span [expr {[lindex $other_times end] - [lindex $other_times 0]}]
-        lappend figures span_ratio [expr {$span / $other_span}]
+        lassign [dnl $other_times $other_lsb] other_dnl other_dnl_code
+        lassign [inl $other_times $other_lsb] other_inl other_inl_code
+        set dnl_file 1
+        if {$other_dnl > $dnl_max + $tie} {
+            dict set figures dnl_max_lsb $other_dnl
+            dict set figures dnl_worst_code $other_dnl_code
+            set dnl_file 2
+        }
+        set inl_file 1
+        if {$other_inl > $inl_max + $tie} {
+            dict set figures inl_max_lsb $other_inl
+            dict set figures inl_worst_code $other_inl_code
+            set inl_file 2
+        }
+        lappend figures span_ratio [expr {$span / $other_span}] \
+            other_span_ns [expr {$other_span * 1e9}] \
+            dnl_worst_file $dnl_file inl_worst_file $inl_file
     }
 
     # measure INL at the tree output

@@ -85,13 +85,27 @@ test linearity-2.2 {worst tap last} -setup {
     figures [run linearity {last.txt}]
 } -match figures -result {span_ns 6.3 step_ps 100 dnl_max_lsb 0.4 dnl_worst_code 50 inl_max_lsb 0.4 inl_worst_code 50}
 
-# Span ratio
+# Two ranges: span ratio and the worse DNL and INL
 test linearity-3.1 {span against a range with twice the step} -setup {
     taps_file even.txt
     taps_file double.txt {} 200
 } -body {
     figures [run linearity {even.txt double.txt}]
-} -match figures -result {span_ns 6.3 step_ps 100 dnl_max_lsb 0 dnl_worst_code * inl_max_lsb 0 inl_worst_code * span_ratio 0.5}
+} -match figures -result {span_ns 6.3 step_ps 100 dnl_max_lsb 0 dnl_worst_code * inl_max_lsb 0 inl_worst_code * span_ratio 0.5 other_span_ns 12.6 dnl_worst_file 1 inl_worst_file 1}
+
+test linearity-3.3 {worse DNL and INL in the first file} -setup {
+    taps_file late.txt {20 40 21 10}
+    taps_file double_late.txt {30 40} 200
+} -body {
+    figures [run linearity {late.txt double_late.txt}]
+} -match figures -result {span_ns 6.3 step_ps 100 dnl_max_lsb 0.4 dnl_worst_code 20 inl_max_lsb 0.4 inl_worst_code 20 span_ratio 0.5 other_span_ns 12.6 dnl_worst_file 1 inl_worst_file 1}
+
+test linearity-3.4 {worse DNL and INL in the second file} -setup {
+    taps_file late.txt {20 20}
+    taps_file double_late.txt {30 120} 200
+} -body {
+    figures [run linearity {late.txt double_late.txt}]
+} -match figures -result {span_ns 6.3 step_ps 100 dnl_max_lsb 0.6 dnl_worst_code 30 inl_max_lsb 0.6 inl_worst_code 30 span_ratio 0.5 other_span_ns 12.6 dnl_worst_file 2 inl_worst_file 2}
 
 test linearity-3.2 {the other range is checked like the first} -setup {
     taps_file even.txt

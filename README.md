@@ -31,11 +31,13 @@ rises monotonically with the code.
 A mirror bias sets the starve current of every cell from the reference
 current. The range bit halves the mirror ratio, so range B covers one
 100 MHz period where range A covers one 200 MHz period. For calibration
-the FSM launches one edge every two clock periods and binary-searches for
-the last tap whose delay from tap 0 is at most one period. An arbiter
-compares the selected tap, through the tree, with the next clock edge
-passed through a replica of the chain head and one path of the tree, so
-the static delay of the tree cancels.
+the FSM runs six trials of three clock periods each, one launch edge per
+trial into a quiet line, and binary-searches for the last tap whose delay
+from tap 0 is at most one period. An arbiter compares the selected tap,
+through the tree, with the next clock edge passed through a replica of the
+chain head and one path of the tree, so the static delay of the tree
+cancels. The replica head is drawn in the chain's row and extracted with
+it.
 
 ## Results
 
@@ -110,8 +112,8 @@ calibration returns 63.
 
 | Command | What it does |
 |---|---|
-| `make` | builds everything from source (the FSM for ngspice's d_cosim) |
-| `make sim` | runs the whole circuit at tt, one bench at a time, and prints the results table |
+| `make` | builds everything from source: the FSM for ngspice's d_cosim and the chain's layout |
+| `make sim` | runs the main benches at tt side by side, one run folder each under build/sim, and prints the results table and the wall time |
 | `make test` | runs the script and logic tests, then `signoff run` on each configuration in signoff/ |
 
 The project needs `signoff`, the sign-off tool installed on the machine,
