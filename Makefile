@@ -10,7 +10,7 @@ KIT      := ihp-sg13g2
 BUILD := build
 COSIM := $(BUILD)/cosim
 
-.PHONY: all sim test test-scripts test-fsm test-cosim signoff layout-png clean
+.PHONY: all sim mismatch crossings test test-scripts test-fsm test-cosim signoff layout-png clean
 
 all: $(BUILD)/todtap_cal.vvp $(BUILD)/delay_chain.gds
 
@@ -36,6 +36,17 @@ sim: all $(BUILD)/delay_chain.gds
 	done; \
 	echo; echo "make sim wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$failed
+
+# Ten fixed-seed mismatch samples of each linearity bench at every corner,
+# once outside CI; the table is in build/mismatch/spec/table.md
+mismatch: all
+	signoff sim signoff/todtap.toml linearity_a linearity_b \
+		--corner tt,ss,ff,ss_cold --samples 10 --out $(BUILD)/mismatch \
+		2>&1 | tee $(BUILD)/mismatch.log
+
+# Crossed corners, once outside CI; the table is in build/crossings.log
+crossings: all
+	signoff run crossings/crossings.toml 2>&1 | tee $(BUILD)/crossings.log
 
 # Script and logic tests, then sign-off of every configuration
 test: all test-scripts test-fsm test-cosim signoff

@@ -305,28 +305,35 @@ the same figures.
 PMOS ratio at the bound
 -----------------------
 
-At ss the bias bench gives a PMOS range-B over range-A ratio of 0.698
-against the project's bound of 0.7: the PMOS diode trim that matches N and
-P in range B leaves no margin there. The bound stays; a change of the trim
-or of the branch headroom (see above) must be checked against it.
+At ss the first cut's bias bench gave a PMOS range-B over range-A ratio of
+0.698 against the project's bound of 0.7. With the bias devices at the
+starve devices' length and near their finger width, the ratio is 0.55 at
+tt and ss and 0.53 at ss_cold (``signoff sim`` runs of the bias bench), so
+it keeps margin to both bounds of 0.4 and 0.7.
 
-Rail drop along the chain
--------------------------
+N and P starve currents
+-----------------------
 
-The chain's vdd and vss rails are TopMetal1, 4.0 um wide and 346.2 um
-long, fed from both ends of the row (layout/delay_chain.tcl). The kit's
-Magic extraction rules give TopMetal1 18 mOhm per square at the typical
-corner and 21 mOhm at the high corner. At the high corner one rail is
-86.6 squares, or 1.82 Ohm end to end.
+Failure: the N and P starve currents, each read from a starve device with
+its drain at vdd/2, differ by more than the 3% that the bias aims at. With
+the mirror ratio of ten and the estimated wires, the P current was 1.9%
+under the N current in range A and 5.3% over it in range B at tt, 9.3%
+under in range A at ss, and 7.3% over in range A at ff. With the ratio of
+8.57 and the extracted chain, it was 13.6% under in range A at ss_cold.
 
-The chain draws about 0.43 mA in range A at 200 MHz and tt (the 10-cell
-study scaled to 71 cells, 0.51 mW at 1.2 V). With 0.5 mA taken as a bound
-and spread evenly along a rail fed from both ends, the drop at the middle
-is I R / 8 = 0.5 mA x 1.82 Ohm / 8 = 0.11 mV on each rail, or 0.23 mV
-between vdd and vss. This is inside the 0.5 mV that the architecture sets
-for the rails, so the gradient bends INL by well under 0.1 LSB. The
-Metal1 rails inside each half cell and the via stacks to TopMetal1 carry
-only the current of their own cell and are left out of the figure.
+Cause: every mirror device is 0.13 um long, where the drain voltage moves
+the current strongly. The NMOS branch into the PMOS diode sits at
+vdd minus the PMOS diode's gate voltage (0.40 V at ss_cold), while the
+NMOS diode sits at its own gate voltage (0.73 V), and both differ from the
+vdd/2 of the starve devices. At 1.08 V the two diodes leave no room for a
+cascode.
+
+Fix: none yet. The chain passes every edge through one N-starved and one
+P-starved transition, so the imbalance moves neither the duty cycle nor
+the linearity, and the span rows hold at every corner with it. Lower
+current density in the diodes would give the branch more drain voltage, at
+the cost of a wider reference diode and a lower mirror ratio that the
+chain's sizes do not allow.
 
 Launch divider state at power-up
 --------------------------------
