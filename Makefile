@@ -12,7 +12,7 @@ COSIM := $(BUILD)/cosim
 
 .PHONY: all sim test test-scripts test-fsm test-cosim signoff layout-png clean
 
-all: $(BUILD)/todtap_cal.vvp $(BUILD)/delay_chain.gds
+all: $(BUILD)/todtap_cal.vvp $(BUILD)/delay_chain.gds $(BUILD)/delay_chain.extracted.spice
 
 # Whole circuit at tt, one bench at a time, then the results table
 SIM_BENCHES := function duty power calib_a linearity_a linearity_b
@@ -36,6 +36,21 @@ $(BUILD)/delay_chain.gds: layout/delay_chain.tcl
 		../../layout/delay_chain.tcl < /dev/null > delay_chain.log 2>&1
 	@grep '^delay_chain:' $(BUILD)/layout/delay_chain.log
 	@test -s $@ || { tail -20 $(BUILD)/layout/delay_chain.log; echo "layout: no GDS written"; exit 1; }
+
+# Delay chain extraction in Magic, capacitance only and flat
+$(BUILD)/delay_chain.magic.spice: $(BUILD)/delay_chain.gds layout/delay_chain_extract.tcl
+	@test -n "$(PDK_ROOT)" || { echo "extraction: PDK_ROOT is not set"; exit 1; }
+	rm -rf $(BUILD)/pex $@
+	mkdir -p $(BUILD)/pex
+	cd $(BUILD)/pex && $(MAGIC) -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc \
+		../../layout/delay_chain_extract.tcl < /dev/null > delay_chain.log 2>&1
+	@grep '^delay_chain:' $(BUILD)/pex/delay_chain.log
+	@test -s $@ || { tail -20 $(BUILD)/pex/delay_chain.log; echo "extraction: no netlist written"; exit 1; }
+
+# Extracted chain with its fingers merged, the netlist that signoff simulates
+$(BUILD)/delay_chain.extracted.spice: $(BUILD)/delay_chain.magic.spice scripts/merge_fingers.tcl
+	tclsh scripts/merge_fingers.tcl $< $@
 
 # Layout image for the documents
 layout-png: $(BUILD)/delay_chain.gds
@@ -90,4 +105,5 @@ test-cosim: $(BUILD)/todtap_cal.vvp
 	fi
 
 clean:
-	rm -rf $(BUILD)/todtap_cal.vvp $(BUILD)/todtap_cal_tb.vvp $(COSIM) $(BUILD)/layout $(BUILD)/delay_chain.gds
+	rm -rf $(BUILD)/todtap_cal.vvp $(BUILD)/todtap_cal_tb.vvp $(COSIM) $(BUILD)/layout $(BUILD)/delay_chain.gds \
+		$(BUILD)/pex $(BUILD)/delay_chain.magic.spice $(BUILD)/delay_chain.extracted.spice
