@@ -58,8 +58,49 @@ enters the rail evenly along the row.
 Extraction
 ----------
 
-``signoff extract signoff/delay_chain.toml delay_chain`` writes
-build/extracted/delay_chain.spice with capacitance only. The totals below
+Every bench simulates build/delay_chain.extracted.spice, which ``make``
+builds from the GDS in two steps:
+
+1. layout/delay_chain_extract.tcl flattens the block in Magic and extracts
+   it with capacitance only, with the ports in the order of
+   circuits/delay_chain.sp. It writes build/delay_chain.magic.spice, in
+   which every finger is a transistor of its own (3,278 in all).
+2. scripts/merge_fingers.tcl merges the fingers of each starve device into
+   one transistor of ten fingers with the full width and the summed
+   junction areas and perimeters, so the netlist holds the schematic's 722
+   transistors.
+
+Both configurations name this netlist with ``extracted``. signoff's LVS
+still judges the GDS, and its pex check compares the netlist with Magic's
+own extraction, which holds the same 1,615 fF of wiring.
+
+Every extracted transistor carries pre_layout=0. Without it the kit's
+models add an estimate of the overlap and fringe capacitance that the
+extraction already holds, and the range-A span at tt grew from 7.99 to
+9.81 ns. Note that signoff sets this flag on its own extraction but not on
+a project's.
+
+The table compares linearity_a at tt, without mismatch, on signoff's own
+extraction and on the merged netlist. The CPU time is that of the 1.2 V
+run.
+
+=====================  ==========  ===========  ===========  ==============  =====
+Netlist                Span 1.2 V  Span 1.08 V  Span 1.32 V  Rise-fall span  CPU
+=====================  ==========  ===========  ===========  ==============  =====
+Magic's, every finger  7.948 ns    9.176 ns     7.183 ns     29.0 ps         224 s
+Fingers merged         7.989 ns    9.197 ns     7.246 ns     29.2 ps         66 s
+=====================  ==========  ===========  ===========  ==============  =====
+
+The merged netlist is 0.2 to 0.9% slower. Step 1's netlist gives signoff's
+7.948 ns exactly in the same deck, so the difference comes from the merge.
+One sg13_lv_nmos of ten fingers draws the same current as the ten
+separate fingers, but it shows 1.1 fF less at its drain and 2.1 fF less
+at its gate, most likely because the kit's models divide the outer fringe
+capacitance by ng. The schematic's starve devices are modelled in the same
+way.
+
+``signoff extract signoff/delay_chain.toml delay_chain`` writes Magic's
+own extraction to build/extracted/delay_chain.spice. The totals below
 count every capacitor on the net, to ground and to other nets.
 
 ==============================  ===============
@@ -82,8 +123,11 @@ Checks
 
 Run the drawn checks and the planted fault with::
 
-    make build/delay_chain.gds
+    make build/delay_chain.extracted.spice
     signoff run signoff/delay_chain.toml --only drc,lvs,pex,faults
 
 The planted fault tests/faults/short_tap20.patch adds a Metal2 jumper from
 tap20 to the inner stub of cell21, and LVS must fail on it.
+
+tests/merge_fingers.test checks the merge on a small netlist with a known
+answer, and ``make test-scripts`` runs it with the other script tests.
