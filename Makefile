@@ -12,7 +12,7 @@ COSIM := $(BUILD)/cosim
 
 .PHONY: all sim mismatch crossings test test-scripts test-fsm test-cosim signoff layout-png clean
 
-all: $(BUILD)/todtap_cal.vvp $(BUILD)/delay_chain.gds
+all: $(BUILD)/todtap_cal.vvp $(BUILD)/delay_chain.gds $(BUILD)/delay_chain.extracted.spice
 
 # Whole circuit at tt, side by side with one run folder each, then the
 # results table and the wall time
@@ -43,6 +43,25 @@ mismatch: all
 	signoff sim signoff/todtap.toml linearity_a linearity_b \
 		--corner tt,ss,ff,ss_cold --samples 10 --out $(BUILD)/mismatch \
 		2>&1 | tee $(BUILD)/mismatch.log
+
+# Delay chain extraction in Magic, capacitance only and flat
+$(BUILD)/delay_chain.magic.spice: $(BUILD)/delay_chain.gds layout/delay_chain_extract.tcl
+	@test -n "$(PDK_ROOT)" || { echo "extraction: PDK_ROOT is not set"; exit 1; }
+	rm -rf $(BUILD)/pex $@
+	mkdir -p $(BUILD)/pex
+	cd $(BUILD)/pex && $(MAGIC) -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc \
+		../../layout/delay_chain_extract.tcl < /dev/null > delay_chain.log 2>&1
+	@grep '^delay_chain:' $(BUILD)/pex/delay_chain.log
+	@test -s $@ || { tail -20 $(BUILD)/pex/delay_chain.log; echo "extraction: no netlist written"; exit 1; }
+
+# Extracted chain with its fingers merged, the netlist that signoff simulates
+$(BUILD)/delay_chain.extracted.spice: $(BUILD)/delay_chain.magic.spice scripts/merge_fingers.tcl
+	tclsh scripts/merge_fingers.tcl $< $@
+
+# Layout image for the documents
+layout-png: $(BUILD)/delay_chain.gds
+	$(PYTHON_EXE) layout/delay_chain_png.py $< doc/delay_chain.png
 
 # Crossed corners, once outside CI; the table is in build/crossings.log
 crossings: all
@@ -110,4 +129,5 @@ test-cosim: $(BUILD)/todtap_cal.vvp
 	fi
 
 clean:
-	rm -rf $(BUILD)/todtap_cal.vvp $(BUILD)/todtap_cal_tb.vvp $(COSIM) $(BUILD)/layout $(BUILD)/delay_chain.gds
+	rm -rf $(BUILD)/todtap_cal.vvp $(BUILD)/todtap_cal_tb.vvp $(COSIM) $(BUILD)/layout $(BUILD)/delay_chain.gds \
+		$(BUILD)/pex $(BUILD)/delay_chain.magic.spice $(BUILD)/delay_chain.extracted.spice
