@@ -8,6 +8,9 @@ PYTHON_EXE ?= python3
 KIT      := ihp-sg13g2
 
 BUILD := build
+
+# cores for the runs outside CI, for example SIGNOFF_JOBS="-j 4"
+SIGNOFF_JOBS ?=
 COSIM := $(BUILD)/cosim
 
 .PHONY: all sim mismatch crossings test test-scripts test-fsm test-cosim signoff layout-png clean
@@ -41,7 +44,7 @@ sim: all $(BUILD)/delay_chain.gds
 # once outside CI; the table is in build/mismatch/spec/table.md
 mismatch: all
 	signoff sim signoff/todtap.toml linearity_a linearity_b \
-		--corner tt,ss,ff,ss_cold --samples 10 --out $(BUILD)/mismatch \
+		--corner tt,ss,ff,ss_cold --samples 10 --out $(BUILD)/mismatch $(SIGNOFF_JOBS) \
 		2>&1 | tee $(BUILD)/mismatch.log
 
 # Delay chain extraction in Magic, capacitance only and flat
@@ -63,9 +66,13 @@ $(BUILD)/delay_chain.extracted.spice: $(BUILD)/delay_chain.magic.spice scripts/m
 layout-png: $(BUILD)/delay_chain.gds
 	$(PYTHON_EXE) layout/delay_chain_png.py $< doc/delay_chain.png
 
-# Crossed corners, once outside CI; the table is in build/crossings.log
+# Crossed corners, once outside CI; the table is in
+# build/crossings/spec/table.md
+CROSSING_BENCHES := power tree chain_ratio launch bias
 crossings: all
-	signoff run crossings/crossings.toml 2>&1 | tee $(BUILD)/crossings.log
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) \
+		--corner ff_hot,ss_bcs,ff_wcs --out $(BUILD)/crossings $(SIGNOFF_JOBS) \
+		2>&1 | tee $(BUILD)/crossings.log
 
 # Script and logic tests, then sign-off of every configuration
 test: all test-scripts test-fsm test-cosim signoff

@@ -371,3 +371,56 @@ source edge that would launch. No runt appeared, but the launch edge came
 up to about 0.12 ns late. The bench keeps its cal_mode changes at least
 0.5 ns from rising edges, so this window is not tested in CI.
 
+
+Range B short on the extracted chain
+------------------------------------
+
+Failure: with the chain drawn and extracted, linearity_b at ff and 1.32 V
+spanned 9.77 ns against the row's 10.4 ns, where the schematic with
+estimated wires had given 11.28 ns. Range A at tt fell from 8.54 to
+7.95 ns.
+
+Cause: the drawn nodes are lighter than the estimate. Every tap carries
+3.55 fF in extraction, wire and coupling together, and the shared
+diffusion of the folded devices is smaller than the kit's default areas
+in the schematic.
+
+Fix: the bias's reference diode, its second range unit and the branch went
+from 0.6 to 0.7 um, and the PMOS diode from 1.2 to 1.4 um, so the mirror
+ratio is 8.57 (171 uA per starve device in range A). On the extracted
+chain range B then spans 10.93 ns at ff and 1.32 V, and range A 12.35 ns
+at ss_cold and 1.08 V, inside the project's row of 13 ns but 0.35 ns over
+the 12 ns design target.
+
+Extracted chain too slow to simulate
+------------------------------------
+
+Failure: once every bench held the extracted chain, linearity_a at tt took
+224 CPU-s against 61 s on the schematic, and the bias bench at ss_cold
+355 s against 70 s.
+
+Cause: Magic extracts each finger of the ten-finger starve devices as a
+transistor of its own, 3,278 transistors against 722 in the schematic.
+
+Fix: make extracts the chain with Magic itself and merges parallel fingers
+into one device of the full width and ten fingers (scripts/merge_fingers.tcl),
+and the configurations simulate that netlist. The same run took 66 CPU-s
+and gave spans 0.2 to 0.9% longer than signoff's own extraction, because
+the kit's models spread the fringe capacitance over fingers differently
+for one ten-finger device than for ten devices. The extraction marks every
+transistor with pre_layout=0, as signoff's own does, so that the models add
+no estimate of their own on top of the extracted capacitance. Without it
+the spans came out 23% long.
+
+Short-chain bench without its supply
+------------------------------------
+
+Failure: the first chain_ratio runs printed no figure: "vsupply equals
+what?".
+
+Cause: the deck's save list left out v(vdd), from which it takes the
+threshold, and it instantiated the tree's tap buffer, which signoff does
+not supply to a deck that holds no tap_tree.
+
+Fix: the deck saves v(vdd), and the tap loads are written as the tap
+buffer's first-stage devices.

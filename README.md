@@ -106,7 +106,13 @@ doc/design_notes.rst.
 After a change of range_b, wait for the bias to settle (see the bias figure
 in the results) before you pulse cal_start. A change of sel can glitch
 edge_out for one period. If the whole line is shorter than one period, the
-calibration returns 63.
+calibration returns 63. edge_out is valid from the third clk edge after
+power-up, because the launch divider clears itself over the first two
+periods. A calibration takes 23 clock cycles from the edge that samples
+cal_start to the fall of cal_busy. rst_n during a calibration returns the
+FSM to idle, and the launch block returns to passing clk only while clk and
+launch are low, so no runt is launched. Edges already in the line then
+leave it within one line span (at most 13 ns in range A).
 
 ## Using the project
 
