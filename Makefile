@@ -47,6 +47,17 @@ mismatch: all
 		--corner tt,ss,ff,ss_cold --samples 10 --out $(BUILD)/mismatch $(SIGNOFF_JOBS) \
 		2>&1 | tee $(BUILD)/mismatch.log
 
+# Delay chain layout in Magic, from the kit's device generators
+$(BUILD)/delay_chain.gds: layout/delay_chain.tcl
+	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set"; exit 1; }
+	rm -rf $(BUILD)/layout $@
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && $(MAGIC) -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc \
+		../../layout/delay_chain.tcl < /dev/null > delay_chain.log 2>&1
+	@grep '^delay_chain:' $(BUILD)/layout/delay_chain.log
+	@test -s $@ || { tail -20 $(BUILD)/layout/delay_chain.log; echo "layout: no GDS written"; exit 1; }
+
 # Delay chain extraction in Magic, capacitance only and flat
 $(BUILD)/delay_chain.magic.spice: $(BUILD)/delay_chain.gds layout/delay_chain_extract.tcl
 	@test -n "$(PDK_ROOT)" || { echo "extraction: PDK_ROOT is not set"; exit 1; }
