@@ -424,3 +424,66 @@ not supply to a deck that holds no tap_tree.
 
 Fix: the deck saves v(vdd), and the tap loads are written as the tap
 buffer's first-stage devices.
+
+Crossed corners
+---------------
+
+``make crossings`` ran each block's shortest bench once at three crossed
+corners, with the extracted chain: ff_hot (ff, 1.08 V, 125 C, bcs
+wiring), ss_bcs (ss, 1.08 V, 125 C, bcs wiring) and ff_wcs (ff, 1.32 V,
+-40 C, wcs wiring). power holds out_buffer and the arbiter. The arbiter's
+own bench, calib_a, was not run there because one run costs 700 to
+1,200 CPU-s. Every row held:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ff_hot
+     - ss_bcs
+     - ff_wcs
+   * - span_ratio (chain_ratio)
+     - 1.381
+     - 1.359
+     - 1.534
+   * - fully-on step, ps (chain_ratio)
+     - 78.0
+     - 123.7
+     - 51.5
+   * - tree_select, errors
+     - 0
+     - 0
+     - 0
+   * - bias_ratio_n
+     - 0.528
+     - 0.515
+     - 0.522
+   * - bias_ratio_p
+     - 0.579
+     - 0.555
+     - 0.569
+   * - P over N current, range A and B, %
+     - +7.7, +18.0
+     - -5.2, +2.3
+     - +10.4, +20.2
+   * - bias_settle, ns
+     - 132
+     - 141
+     - 110
+   * - launch_offset, ps
+     - -0.46
+     - -0.85
+     - -0.50
+   * - launch_edges
+     - 0
+     - 0
+     - 0
+   * - power, mW (row held at tt only)
+     - 0.629
+     - 0.595
+     - 0.912
+
+No block stopped working, so no crossing became a row of its own. The
+power at ff_wcs, 0.91 mW, is the highest seen and stays under the 1.0 mW
+that the specification holds at tt. The N and P currents differ most at
+ff, as at the CI corners (see N and P starve currents).
