@@ -487,3 +487,20 @@ No block stopped working, so no crossing became a row of its own. The
 power at ff_wcs, 0.91 mW, is the highest seen and stays under the 1.0 mW
 that the specification holds at tt. The N and P currents differ most at
 ff, as at the CI corners (see N and P starve currents).
+
+Drawn chain's bench without an operating point at ss_cold
+---------------------------------------------------------
+
+Failure: in the first clean-clone CI run, the chain bench at ss_cold gave
+no figure: "Transient op failed, timestep too small". It then held two
+fixtures, one per range, each with its own bias, launch block, chain and
+tree, in one transient.
+
+Cause: at -40 C the solver finds no operating point for either deck by
+gmin or source stepping, and ngspice falls back to a transient operating
+point. The linearity benches, with one fixture each, reach it, while the
+deck with two fixtures did not.
+
+Fix: the bench holds one fixture and runs range B, then range A after
+``alterparam`` and ``reset`` on the same sample. It then converged at tt
+and ss_cold.
