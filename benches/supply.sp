@@ -1,6 +1,6 @@
 todtap supply sensitivity, launch and chain in range A
 
-* One clock edge runs through the launch block and the chain at 1.08 V and
+* A clock edge runs through the launch block and the chain at 1.08 V and
 * again at 1.32 V. The chain is loaded by the tree, as in the macro.
 
 .param supply=1.08
@@ -8,8 +8,11 @@ vdd vdd 0 {supply}
 iref 0 iref_pin 20u
 rref iref_pin 0 1meg
 
-* one rising clock edge at 1 ns
-vclk clk_src 0 pwl(0 0 1n 0 1.1n {supply})
+* Three rising clock edges, 5 ns apart, and the third is measured: the
+* launch divider clears its power-up state over the first two periods, and
+* tap 63 is read at its last rise.
+vclk clk_src 0 pwl(0 0 1n 0 1.1n {supply} 3.5n {supply} 3.6n 0 6n 0 6.1n {supply}
++ 8.5n {supply} 8.6n 0 11n 0 11.1n {supply})
 xclk clk clk_src vdd 0 sg13g2_buf_4
 
 vrange range_src 0 0
@@ -53,7 +56,7 @@ save v(clk) v(tap63)
 * delay from the clk pin to tap 63 at each supply end
 * Keep the first result as a string, because reset starts a new plot.
 tran 20p 30n
-meas tran low_supply trig v(clk) val=0.54 rise=1 targ v(tap63) val=0.54 rise=1
+meas tran low_supply trig v(clk) val=0.54 rise=3 targ v(tap63) val=0.54 rise=LAST
 let tap63_low_ns = low_supply*1e9
 set low_ns = "$&tap63_low_ns"
 alterparam supply=1.32
@@ -61,7 +64,7 @@ alterparam supply=1.32
 rusage all
 reset
 tran 20p 30n
-meas tran high_supply trig v(clk) val=0.66 rise=1 targ v(tap63) val=0.66 rise=1
+meas tran high_supply trig v(clk) val=0.66 rise=3 targ v(tap63) val=0.66 rise=LAST
 
 let tap63_high_ns = high_supply*1e9
 let tap63_change_pct = 100*abs($low_ns - tap63_high_ns)/(0.5*($low_ns + tap63_high_ns))

@@ -120,8 +120,10 @@ the decoupling), and the PMOS diode's transconductance at 20 uA gives a time
 constant near 70 ns.
 
 Fix: none in the circuit. The bench segments are 600 ns long, and the
-settling time (about 0.53 us at tt to 0.5 mV) is the wait the datasheet
-gives before cal_start after a range change.
+settling time is the wait the datasheet gives before cal_start after a
+range change. It was about 0.53 us at tt in the first cut. With the
+lighter starve devices of the resized chain it is at most 127 ns (ss) in
+the clean-clone CI run of commit 4f9cd55.
 
 Arbiter decision sampled too early
 ----------------------------------
@@ -315,11 +317,11 @@ N and P starve currents
 -----------------------
 
 Failure: the N and P starve currents, each read from a starve device with
-its drain at vdd/2, differ by more than the 3% that the bias aims at. With
-the mirror ratio of ten and the estimated wires, the P current was 1.9%
-under the N current in range A and 5.3% over it in range B at tt, 9.3%
-under in range A at ss, and 7.3% over in range A at ff. With the ratio of
-8.57 and the extracted chain, it was 13.6% under in range A at ss_cold.
+its drain at vdd/2, differ by more than the 3% that the bias aims at. In
+the clean-clone CI run (commit 4f9cd55, mirror ratio 8.57, extracted chain
+as the load) the P current was, against the N current, +1.3% in range A
+and +9.2% in range B at tt, -5.5% and +1.6% at ss, +9.9% and +19.2% at ff,
+and -13.9% and -10.1% at ss_cold.
 
 Cause: every mirror device is 0.13 um long, where the drain voltage moves
 the current strongly. The NMOS branch into the PMOS diode sits at
@@ -504,3 +506,34 @@ deck with two fixtures did not.
 Fix: the bench holds one fixture and runs range B, then range A after
 ``alterparam`` and ``reset`` on the same sample. It then converged at tt
 and ss_cold.
+
+Supply bench lost its edge
+--------------------------
+
+Failure: in the clean-clone CI run of commit 4f9cd55 the supply bench gave
+no tap-63 change: its measure found no rise of tap 63 after the single
+clock edge at 1 ns.
+
+Cause: the bench launched one clock edge right after the operating point.
+The new launch divider can start in a wrong state and clears it over the
+first two periods, so that first edge is not passed to the chain (see
+Launch divider state at power-up).
+
+Fix: the bench gives three clock edges 5 ns apart and measures from the
+third to the last rise of tap 63.
+
+Sign-off over 35 minutes with the chain drawn
+---------------------------------------------
+
+Failure: the clean-clone CI run of commit 4f9cd55 took 3,223 s on 8 cores
+against the aim of 35 minutes, with 19,727 CPU-s of ngspice.
+
+Cause: the calibration benches set the end of the run. calib_b took
+1,568 CPU-s and started about 22 minutes in, after the benches whose rows
+come first in the limits file, because signoff did not start the benches
+in the order of signoff/todtap.toml. calib_a took 756 to 1,347 CPU-s per
+corner.
+
+Fix: not made yet. The levers left are one bench in place of tree and
+tree_delay (1,612 CPU-s together) and a shorter tail after cal_busy in
+calib_b. No tolerance or sample count was changed.

@@ -174,7 +174,8 @@ table.
      - ``make sim`` ran six benches one after another.
      - minor
      - ``make sim`` runs them side by side, one run folder each.
-     - The README gives the wall time of ``make sim``.
+     - ``make sim`` runs them side by side. Its wall time has not been
+       measured yet.
    * - R16
      - A select change can put a runt on edge_out.
      - minor
@@ -220,6 +221,6 @@ table.
      - serious
      - The FSM reads early on a rising clk edge, which does not move with
        the duty.
-     - ``read_margin`` at every corner with a 50% clock. A rising-edge read
-       is independent of the high time, so the duty range needs no run of
-       its own.
+     - ``read_margin`` at every corner with a 50% clock. The FSM testbench
+       fails a read on any edge but R(4+3n). A calib_a run with a 45% clock
+       has not been made.

@@ -41,52 +41,93 @@ it.
 
 ## Results
 
-Every figure below is from the schematic: the hand-written transistor
-netlists with estimated wire capacitors, nothing drawn or extracted. They
-come from one run of `signoff run signoff/todtap.toml`, made by `.ci/run`
-on a clean clone on 2026-12-23, which simulates each bench at every corner
-(tt; ss at 1.08 V and 125 C; ff at 1.32 V and -40 C; ss_cold at 1.08 V and
--40 C) unless its row names one, and gives the worst. The specification's
-limits are in signoff/todtap.limits.toml; rows not met, or not built yet,
-are listed in signoff/pending.
+The figures below come from one run of `.ci/run` on a clean clone of
+commit 4f9cd55 on 2026-12-23 (`signoff run` of signoff/todtap.toml and
+signoff/delay_chain.toml side by side). The delay chain with its replica
+head is simulated from its drawn layout: a capacitance-only extraction made
+by Magic with the parallel fingers of each device merged. Every other
+block is its hand-written schematic. Each bench runs at every corner (tt;
+ss at 1.08 V and 125 C; ff at 1.32 V and -40 C; ss_cold at 1.08 V and
+-40 C) unless its row names one, and the worst figure is given. The
+specification's limits are in signoff/todtap.limits.toml; rows not met, or
+not built yet, are listed in signoff/pending.
 
 | Row | Bench | Limit | Figure (where worst) | Status |
 |---|---|---|---|---|
 | function_tt, function: output edges missing or out of code order | function | 0 | 0 at every corner | met |
-| span_a, range A tap 0 to tap 63, both supply ends | linearity_a | at least 5.2 ns | 9.36 ns (ff, 1.32 V) | met |
-| span_b, range B tap 0 to tap 63, both supply ends | linearity_b | at least 10.4 ns | 13.10 ns (ff, 1.32 V) | met |
+| span_a, range A tap 0 to tap 63, both supply ends | linearity_a | at least 5.2 ns | 7.15 ns (ff, 1.32 V) | met |
+| span_b, range B tap 0 to tap 63, both supply ends | linearity_b | at least 10.4 ns | 11.23 ns (ff, 1.32 V) | met |
 | dnl_a, DNL at the tap nodes | linearity_a | at most 0.5 LSB | 0.005 LSB (ff) | met |
-| dnl_b, DNL at the tap nodes | linearity_b | at most 0.5 LSB | 0.002 LSB (ff) | met |
-| inl_a, INL, end-point fit, ten mismatch samples | linearity_a | at most 1.5 LSB | 0.23 LSB (ff, sample 1) | met at the tap nodes |
-| inl_b, INL, end-point fit, ten mismatch samples | linearity_b | at most 1.5 LSB | 0.22 LSB (ff, sample 1) | met at the tap nodes |
-| duty_c0, duty_c32, duty_c63 | duty | 46 to 54 % | 48.3 % (code 63, ss_cold) to 50.4 % (code 0, ss) | met |
-| cal_a, range A calibration error | calib_a | within 1 tap | 0 at tt and ff; +40 at ss, +39 at ss_cold | not met at ss, ss_cold |
-| cal_b, range B calibration error | calib_b | within 1 tap, tt | 0 (code 39) | met |
-| power, range A, 200 MHz, code 32 | power | at most 1.0 mW | 0.619 mW (tt) | met |
-| step_a_slow, range-A step (stretch) | linearity_a | at most 120 ps | 299 ps (ss) | stretch, missed |
-| supply_tap63, tap-63 delay change over supply (stretch) | supply | at most 12 % | 31.6 % (tt) | stretch, missed |
+| dnl_b, DNL at the tap nodes | linearity_b | at most 0.5 LSB | 0.004 LSB (ff) | met |
+| inl_a, INL, end-point fit, ten mismatch samples | linearity_a | at most 1.5 LSB | 0.31 LSB (ff, sample 8) | met at the tap nodes |
+| inl_b, INL, end-point fit, ten mismatch samples | linearity_b | at most 1.5 LSB | 0.36 LSB (ff, sample 8) | met at the tap nodes |
+| duty_c0, duty_c32, duty_c63 | duty | 46 to 54 % | 48.2 % (code 63, ss_cold) to 50.3 % (code 0, ss) | met |
+| cal_a, range A calibration error | calib_a | within 1 tap | 0 at every corner (codes 36 tt, 28 ss, 43 ff, 25 ss_cold) | met |
+| cal_b, range B calibration error | calib_b | within 1 tap, tt | 0 (code 48, tt) | met |
+| power, range A, 200 MHz, code 32 | power | at most 1.0 mW | 0.737 mW (tt) | met |
+| step_a_slow, range-A step (stretch) | linearity_a | at most 120 ps | 177.8 ps (ss) | stretch, missed |
+| supply_tap63, tap-63 delay change over supply (stretch) | supply | at most 12 % | 22.0 % (tt), from a `signoff sim` run of the supply bench after the fix in the design notes (Supply bench lost its edge); the CI run of 4f9cd55 measured none | stretch, missed |
 
 INL is taken at the tap nodes; the spread of the 64 tree paths is not
-added to it yet (see signoff/pending).
+added to it yet (see signoff/pending). The mismatch samples ran at ff only;
+ten samples at the other corners have not been run yet.
 
-Rows of the project's own configuration, for the design review:
+Rows of the project's own configurations, for the design review:
 
 | Row | Bench | Limit | Figure (where worst) | Status |
 |---|---|---|---|---|
-| exit_a, edges missing or extra after cal_busy falls | calib_a | 0 | 0 at tt and ff; 1 at ss and ss_cold | not met at ss, ss_cold |
+| span_ratio, range-B step over range-A step, both supply ends | chain_ratio | at least 1.2 | 1.370 (ss, 1.08 V) | met |
+| span_a_max, range A tap 0 to tap 63, both supply ends | linearity_a | at most 13 ns | 12.38 ns (ss_cold, 1.08 V) | met |
+| read_margin, reference arrival to the FSM's read | calib_a | at least 1 ns | 2.74 ns (ss_cold) | met |
+| exit_a, edges missing or extra after cal_busy falls | calib_a | 0 | 0 at every corner | met |
 | exit_b | calib_b | 0 | 0 (tt) | met |
-| bias_ratio_n, NMOS current, range B over A | bias | 0.45 to 0.55 | 0.511 to 0.522 | met |
-| bias_ratio_p, PMOS current, range B over A | bias | 0.4 to 0.7 | 0.543 to 0.698 | met |
-| bias_settle, rails within 0.5 mV after a range change | bias | at most 1000 ns | 525 ns (tt) | met |
-| launch_offset, launch_ref one period after launch | launch | within 5 ps | -1.05 ps (ss_cold) | met |
-| launch_edges, runts or lost edges at mode changes | launch | 0 | 0 | met |
-| tree_select, all 64 codes through the tree alone | tree | 0 | 0 | met |
+| bias_ratio_n, NMOS current, range B over A | bias | 0.45 to 0.55 | 0.505 to 0.522 | met |
+| bias_ratio_p, PMOS current, range B over A | bias | 0.4 to 0.7 | 0.527 to 0.566 | met |
+| bias_settle, rails within 0.5 mV after a range change | bias | at most 1000 ns | 127 ns (ss) | met |
+| launch_offset, launch_ref one period after launch | launch | within 5 ps | -1.72 ps (ss_cold) | met |
+| launch_edges, runts or lost edges at mode changes | launch | 0 | 0 at every corner | met |
+| tree_select, all 64 codes through the tree alone | tree | 0 | 0 at every corner | met |
 | tree_spread, spread of the 64 tap-to-mux_out delays | tree_delay | at most 10 ps | 1.35 ps (tt) | met |
+| chain_dnl (signoff/delay_chain.toml), DNL of the drawn chain over both ranges | chain | at most 0.5 LSB | 0.006 LSB (ff) | met, SIGNOFF PASS with DRC, LVS and the layout fault |
 
-After a range change, wait 0.53 us (the bias settling time above, rounded
-up) before pulsing cal_start. Range-A calibration is not yet correct at
-the slow corners, where the line spans 3.8 clock periods: see
-doc/design_notes.rst.
+The chain prints its rise-minus-fall span: at most 103 ps in range A and
+105 ps in range B without mismatch (ss_cold, 1.08 V), and 181 ps in range
+B on a mismatch sample at ff, under 0.5% of duty at code 63. After a range
+change, wait 0.2 us (the bias settling time, rounded up) before pulsing
+cal_start.
+
+### CPU time
+
+Every bench prints the analysis time of its ngspice runs (cpu_s). In the
+clean-clone CI run of commit 4f9cd55 they added up to 19,727 CPU-s over
+both configurations and the planted faults. The longest single run was
+calib_b at tt, 1,568 s, and signoff started it about 22 minutes into the
+run, after the benches whose rows come first in the limits file, so it
+set the end of the run.
+
+| Bench | Runs | CPU-s in all | Longest run, s |
+|---|---|---|---|
+| calib_a | 4 | 4,066 | 1,347 (ff) |
+| linearity_b | 22 | 2,825 | 156 |
+| function | 4 | 2,426 | 721 |
+| linearity_a | 22 | 2,166 | 165 |
+| duty | 4 | 2,147 | 724 |
+| calib_b | 1 | 1,568 | 1,568 (tt) |
+| chain (signoff/delay_chain.toml) | 4 | 1,055 | 283 |
+| tree | 4 | 870 | 294 |
+| tree_delay | 4 | 742 | 218 |
+| chain_ratio | 8 | 540 | 89 |
+| swap_tree_taps (planted fault) | 2 | 381 | 196 |
+| bias | 4 | 319 | 88 |
+| power | 1 | 318 | 318 |
+| launch | 4 | 303 | 79 |
+
+The whole run took 3,223 s (54 minutes) on 8 cores, against the aim of
+35 minutes. The cause is the critical path: calib_b alone takes 26
+minutes of one core and started 22 minutes in, and calib_a at ff took
+22 minutes. The order in which signoff starts the benches did not follow
+the order of the benches in signoff/todtap.toml. `make sim` runs its
+benches side by side; its wall time has not been measured yet.
 
 ## Ports
 
@@ -120,7 +161,9 @@ leave it within one line span (at most 13 ns in range A).
 |---|---|
 | `make` | builds everything from source: the FSM for ngspice's d_cosim and the chain's layout |
 | `make sim` | runs the main benches at tt side by side, one run folder each under build/sim, and prints the results table and the wall time |
-| `make test` | runs the script and logic tests, then `signoff run` on each configuration in signoff/ |
+| `make test` | runs the script and logic tests, then `signoff run` on each configuration in signoff/, side by side |
+| `make crossings` | runs each block's shortest bench at the crossed corners, outside CI |
+| `make mismatch` | runs ten mismatch samples of the linearity benches at every corner, outside CI |
 
 The project needs `signoff`, the sign-off tool installed on the machine,
 with ngspice 45, Icarus Verilog 13, Tcl 8.6 with tcllib, and the IHP
@@ -138,5 +181,6 @@ pending list in signoff/pending.
 | benches/ | ngspice testbenches, and the FSM's d_cosim include |
 | scripts/ | Tcl scripts that compute the figures from the benches' waveforms |
 | tests/ | tests of the scripts and of the FSM, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (todtap.toml for the macro, delay_chain.toml for the drawn chain), the locked limits and the pending list |
+| crossings/ | the configuration of the crossed corners that `make crossings` runs outside CI |
 | doc/ | the design review table, the design notes and the delay chain's layout |
