@@ -537,3 +537,59 @@ corner.
 Fix: not made yet. The levers left are one bench in place of tree and
 tree_delay (1,612 CPU-s together) and a shorter tail after cal_busy in
 calib_b. No tolerance or sample count was changed.
+
+Layout rule lost from the Makefile
+----------------------------------
+
+Failure: the first clean-clone CI run stopped at once: "No rule to make
+target 'build/delay_chain.gds'".
+
+Cause: the edit that made ``make sim`` run its benches side by side
+replaced the text up to the next target and took the chain's layout rule
+with it. The working tree still held a GDS from earlier, so no local make
+showed it.
+
+Fix: the rule is back, and a clone in a scratch folder built the GDS and
+the extraction before CI was started again.
+
+Mismatch samples at tt, ss and ss_cold
+--------------------------------------
+
+``signoff sim`` of linearity_a and linearity_b with ten fixed-seed samples
+at tt, ss and ss_cold (the same command as ``make mismatch`` without ff,
+whose samples ran in CI) was made once on commit 064af39. The worst INL of
+the samples that ran:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - linearity_a, LSB
+     - linearity_b, LSB
+     - Samples with no operating point
+   * - tt
+     - 0.277 (sample 8)
+     - 0.339 (sample 8)
+     - 1 of 20 (linearity_b sample 3)
+   * - ss
+     - 0.234 (sample 8)
+     - 0.291 (sample 8)
+     - 0 of 20
+   * - ss_cold
+     - 0.247 (sample 8)
+     - 0.214 (sample 10)
+     - 8 of 20 (3 in range A, 5 in range B)
+   * - ff (CI run of 4f9cd55)
+     - 0.310 (sample 8)
+     - 0.363 (sample 8)
+     - 0 of 20
+
+Failure: nine of the sixty runs found no operating point, "Transient op
+failed, timestep too small", after gmin and source stepping had failed.
+
+Cause: not found yet. The same decks converge without mismatch at every
+corner, there through ngspice's transient fallback at ss_cold.
+
+Fix: none yet. Among the samples that ran, ff gives the largest INL in
+both ranges, but the failed samples leave that unproven at tt and
+ss_cold.
