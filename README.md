@@ -69,8 +69,10 @@ not built yet, are listed in signoff/pending.
 | supply_tap63, tap-63 delay change over supply (stretch) | supply | at most 12 % | 22.0 % (tt), from a `signoff sim` run of the supply bench after the fix in the design notes (Supply bench lost its edge); the CI run of 4f9cd55 measured none | stretch, missed |
 
 INL is taken at the tap nodes; the spread of the 64 tree paths is not
-added to it yet (see signoff/pending). The mismatch samples ran at ff only;
-ten samples at the other corners have not been run yet.
+added to it yet (see signoff/pending). The mismatch rows run at ff. Ten samples at
+tt, ss and ss_cold, run once outside CI on commit 064af39, gave at most
+0.339 LSB (tt, range B), but 9 of those 60 runs found no operating point
+(design notes, Mismatch samples at tt, ss and ss_cold).
 
 Rows of the project's own configurations, for the design review:
 
