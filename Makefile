@@ -13,7 +13,7 @@ BUILD := build
 SIGNOFF_JOBS ?=
 COSIM := $(BUILD)/cosim
 
-.PHONY: all sim mismatch crossings test test-scripts test-fsm test-cosim signoff layout-png clean
+.PHONY: all sim mismatch calib-duty crossings test test-scripts test-fsm test-cosim signoff layout-png clean
 
 all: $(BUILD)/todtap_cal.vvp $(BUILD)/delay_chain.gds $(BUILD)/delay_chain.extracted.spice
 
@@ -76,6 +76,12 @@ $(BUILD)/delay_chain.extracted.spice: $(BUILD)/delay_chain.magic.spice scripts/m
 # Layout image for the documents
 layout-png: $(BUILD)/delay_chain.gds
 	$(PYTHON_EXE) layout/delay_chain_png.py $< doc/delay_chain.png
+
+# Range-A calibration at the slowest corner with a 45% and a 55% clock
+# (design review R22), once outside CI
+calib-duty: all
+	signoff sim signoff/todtap.toml calib_a --corner ss_cold --at duty=0.45,0.55 \
+		--out $(BUILD)/calib_duty $(SIGNOFF_JOBS) 2>&1 | tee $(BUILD)/calib_duty.log
 
 # Crossed corners, once outside CI; the table is in
 # build/crossings/spec/table.md

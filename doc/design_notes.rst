@@ -330,12 +330,33 @@ NMOS diode sits at its own gate voltage (0.73 V), and both differ from the
 vdd/2 of the starve devices. At 1.08 V the two diodes leave no room for a
 cascode.
 
-Fix: none yet. The chain passes every edge through one N-starved and one
-P-starved transition, so the imbalance moves neither the duty cycle nor
-the linearity, and the span rows hold at every corner with it. Lower
-current density in the diodes would give the branch more drain voltage, at
-the cost of a wider reference diode and a lower mirror ratio that the
-chain's sizes do not allow.
+Fix: none that meets 3%. The chain passes every edge through one
+N-starved and one P-starved transition, so the imbalance moves neither the
+duty cycle nor the linearity, and the span rows hold at every corner with
+it. The design review's test for the range switch (R1) asks for 3%, so the
+balance stands in signoff/pending as not met, with these attempts:
+
+1. Starve devices folded into fingers close to the diode's width, every
+   mirror device at the starve devices' length (see Mirror ratio and N to
+   P balance): 9% at tt, 19% at ss in the first build.
+2. The present bias, all devices 0.13 um, PMOS diode twice the NMOS
+   diode: +18.7% worst (ff, range B) and -14.1% (ss_cold, range A).
+3. PMOS diode at half the current density (branch twice and PMOS diode
+   four times as wide), which raises the branch's drain voltage at
+   ss_cold. An operating-point study in plain ngspice (the bias with the
+   bias bench's two starve devices at vdd/2, no chain, at tt, ss, ff,
+   ss_cold and at ss with 1.32 V and ff with 1.08 V) gave a P-to-N ratio
+   spread of 1.40 (largest over smallest of the twelve cases) against
+   1.38 for the present bias: no gain, because the branch's drain voltage
+   moves with the PMOS diode's gate voltage at every density.
+
+The spread comes from the topology: the branch's drain sits at vdd minus
+the PMOS diode's gate voltage, the NMOS diode at its own gate voltage, and
+the starve devices near vdd/2, and the three move apart over the corners.
+Holding a replica starve pair's middle node at vdd/2 with an amplifier
+driving vbp would remove it, but at 1.08 V and -40 C a differential pair
+with its input at 0.54 V has no room for a tail device. That circuit was
+not built or simulated.
 
 Launch divider state at power-up
 --------------------------------
@@ -588,7 +609,15 @@ Failure: nine of the sixty runs found no operating point, "Transient op
 failed, timestep too small", after gmin and source stepping had failed.
 
 Cause: not found yet. The same decks converge without mismatch at every
-corner, there through ngspice's transient fallback at ss_cold.
+corner, there through ngspice's transient fallback at ss_cold. The deck of
+linearity_b's tt sample 3 was run again in plain ngspice on commit
+0e92691: an ``op`` alone converges by source stepping in 20 s, but the
+transient's own operating point fails as before, with NaN at iref_pin and
+vbp, also with ``itl1=1000``, with ``gminsteps=100`` and with an ``op``
+run first in the same deck. The circuit has an operating point with that
+sample; the stepping path of the transient passes through a bias at which
+a device model of the bias returns NaN. Which device, and at what bias,
+was not traced.
 
 Fix: none yet. Among the samples that ran, ff gives the largest INL in
 both ranges, but the failed samples leave that unproven at tt and

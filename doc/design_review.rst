@@ -25,7 +25,10 @@ and the test or run that covers it in this project.
      - The range bit switches a second, equal unit into the NMOS reference
        diode only. The PMOS diode follows through the NMOS branch.
      - The bias bench prints the N and P starve currents in both ranges and
-       range B over range A for each (``ratio_n``, ``ratio_p``).
+       range B over range A for each (``ratio_n``, ``ratio_p``). Range B
+       over range A is held by the rows bias_ratio_n and bias_ratio_p. The
+       review's 3% agreement of N and P is not met (+18.7% at ff in range
+       B, -14.1% at ss_cold in range A) and stands in signoff/pending.
    * - R2
      - With a fixed starve current the span is shortest at low supply, which
        no corner judged.
@@ -222,5 +225,8 @@ table.
      - The FSM reads early on a rising clk edge, which does not move with
        the duty.
      - ``read_margin`` at every corner with a 50% clock. The FSM testbench
-       fails a read on any edge but R(4+3n). A calib_a run with a 45% clock
-       has not been made.
+       fails a read on any edge but R(4+3n). ``make calib-duty`` (calib_a
+       at ss_cold with the extracted chain, clock duty 45% and 55%, once
+       outside CI on commit 0e92691 with the duty parameter added): code 25
+       of ideal 25, 0 exit errors, read_margin 2.737 ns at 45% and
+       2.736 ns at 55%.

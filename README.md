@@ -98,6 +98,12 @@ B on a mismatch sample at ff, under 0.5% of duty at code 63. After a range
 change, wait 0.2 us (the bias settling time, rounded up) before pulsing
 cal_start.
 
+The FSM reads the arbiter on a rising clk edge, so the read does not move
+with the clock's duty: calib_a at ss_cold with the extracted chain and a
+45% or a 55% clock (`make calib-duty`, run once outside CI on commit
+0e92691 with the duty parameter added) found code 25, the ideal, with no
+exit errors and a read margin of 2.74 ns at both.
+
 ### CPU time
 
 Every bench prints the analysis time of its ngspice runs (cpu_s). In the
@@ -166,6 +172,7 @@ leave it within one line span (at most 13 ns in range A).
 | `make test` | runs the script and logic tests, then `signoff run` on each configuration in signoff/, side by side |
 | `make crossings` | runs each block's shortest bench at the crossed corners, outside CI |
 | `make mismatch` | runs ten mismatch samples of the linearity benches at every corner, outside CI |
+| `make calib-duty` | runs range-A calibration at ss_cold with a 45% and a 55% clock, outside CI |
 
 The project needs `signoff`, the sign-off tool installed on the machine,
 with ngspice 45, Icarus Verilog 13, Tcl 8.6 with tcllib, and the IHP
