@@ -135,7 +135,9 @@ The whole run took 3,223 s (54 minutes) on 8 cores, against the aim of
 minutes of one core and started 22 minutes in, and calib_a at ff took
 22 minutes. The order in which signoff starts the benches did not follow
 the order of the benches in signoff/todtap.toml. `make sim` runs its
-benches side by side; its wall time has not been measured yet.
+seven benches at tt side by side; on commit 4ab1da0, with nothing else
+running on the 8 cores, it took 1,322 s of wall time, set by calib_a
+(1,301 CPU-s).
 
 ## Ports
 
