@@ -559,6 +559,13 @@ Fix: not made yet. The levers left are one bench in place of tree and
 tree_delay (1,612 CPU-s together) and a shorter tail after cal_busy in
 calib_b. No tolerance or sample count was changed.
 
+The clean-clone CI run of commit 2fb1902, with the same circuits, took
+3,584 s with 23,599 CPU-s: calib_b started 1,610 s into the todtap
+sign-off and ran 1,626 s, and the planted fault's four tree runs came
+after it (300 s). At 23,599 CPU-s the run cannot end under 49 minutes on
+8 cores even with the benches packed perfectly, so the aim needs less
+simulation, not only a better order.
+
 Layout rule lost from the Makefile
 ----------------------------------
 

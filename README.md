@@ -42,7 +42,7 @@ it.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of
-commit 4f9cd55 on 2026-12-23 (`signoff run` of signoff/todtap.toml and
+commit 2fb1902 on 2026-12-23 (`signoff run` of signoff/todtap.toml and
 signoff/delay_chain.toml side by side). The delay chain with its replica
 head is simulated from its drawn layout: a capacitance-only extraction made
 by Magic with the parallel fingers of each device merged. Every other
@@ -66,7 +66,7 @@ not built yet, are listed in signoff/pending.
 | cal_b, range B calibration error | calib_b | within 1 tap, tt | 0 (code 48, tt) | met |
 | power, range A, 200 MHz, code 32 | power | at most 1.0 mW | 0.737 mW (tt) | met |
 | step_a_slow, range-A step (stretch) | linearity_a | at most 120 ps | 177.8 ps (ss) | stretch, missed |
-| supply_tap63, tap-63 delay change over supply (stretch) | supply | at most 12 % | 22.0 % (tt), from a `signoff sim` run of the supply bench after the fix in the design notes (Supply bench lost its edge); the CI run of 4f9cd55 measured none | stretch, missed |
+| supply_tap63, tap-63 delay change over supply (stretch) | supply | at most 12 % | 21.96 % (tt) | stretch, missed |
 
 INL is taken at the tap nodes; the spread of the 64 tree paths is not
 added to it yet (see signoff/pending). The mismatch rows run at ff. Ten samples at
@@ -107,34 +107,41 @@ exit errors and a read margin of 2.74 ns at both.
 ### CPU time
 
 Every bench prints the analysis time of its ngspice runs (cpu_s). In the
-clean-clone CI run of commit 4f9cd55 they added up to 19,727 CPU-s over
-both configurations and the planted faults. The longest single run was
-calib_b at tt, 1,568 s, and signoff started it about 22 minutes into the
-run, after the benches whose rows come first in the limits file, so it
-set the end of the run.
+clean-clone CI run of commit 2fb1902 they added up to 23,599 CPU-s over
+both configurations and the planted faults, with the two configurations
+running side by side on 8 cores. The longest single run was calib_b at
+tt, 1,622 s.
 
 | Bench | Runs | CPU-s in all | Longest run, s |
 |---|---|---|---|
-| calib_a | 4 | 4,066 | 1,347 (ff) |
-| linearity_b | 22 | 2,825 | 156 |
-| function | 4 | 2,426 | 721 |
-| linearity_a | 22 | 2,166 | 165 |
-| duty | 4 | 2,147 | 724 |
-| calib_b | 1 | 1,568 | 1,568 (tt) |
-| chain (signoff/delay_chain.toml) | 4 | 1,055 | 283 |
-| tree | 4 | 870 | 294 |
-| tree_delay | 4 | 742 | 218 |
-| chain_ratio | 8 | 540 | 89 |
-| swap_tree_taps (planted fault) | 2 | 381 | 196 |
-| bias | 4 | 319 | 88 |
-| power | 1 | 318 | 318 |
-| launch | 4 | 303 | 79 |
+| calib_a | 4 | 4,382 | 1,440 (ff) |
+| linearity_b | 22 | 3,344 | 204 (ss_cold, 1.08 V) |
+| function | 4 | 3,206 | 933 (ff) |
+| linearity_a | 22 | 2,830 | 261 (ss_cold, 1.08 V) |
+| duty | 4 | 2,334 | 780 (ff) |
+| calib_b | 1 | 1,622 | 1,622 (tt) |
+| chain (signoff/delay_chain.toml) | 4 | 1,520 | 402 (ss) |
+| tree | 4 | 898 | 323 (ss_cold) |
+| swap_tree_taps (planted fault, tree bench) | 4 | 855 | 297 (ss_cold) |
+| tree_delay | 4 | 823 | 236 (ff) |
+| chain_ratio | 8 | 689 | 115 (ff, 1.32 V) |
+| bias | 4 | 344 | 90 (ff) |
+| power | 1 | 337 | 337 (tt) |
+| launch | 4 | 281 | 73 (tt) |
+| supply | 1 | 135 | 135 (tt) |
 
-The whole run took 3,223 s (54 minutes) on 8 cores, against the aim of
-35 minutes. The cause is the critical path: calib_b alone takes 26
-minutes of one core and started 22 minutes in, and calib_a at ff took
-22 minutes. The order in which signoff starts the benches did not follow
-the order of the benches in signoff/todtap.toml. `make sim` runs its
+The whole of `.ci/run` took 3,584 s (60 minutes) on 8 cores, against the
+aim of 35 minutes; `signoff run` of signoff/todtap.toml took 3,546 s of
+it and that of signoff/delay_chain.toml about 7 minutes. The cause is the
+critical path and the total: signoff started calib_b 1,610 s into its run,
+after the benches whose rows come before it, and it ran 1,626 s; the
+planted fault's four tree runs started only after the last bench and took
+300 s more. The 23,599 CPU-s alone need 49 minutes on 8 cores at best.
+The earlier run of commit 4f9cd55 took 3,223 s with 19,727 CPU-s. The
+circuits are the same; since then the supply bench measures its figure
+(135 CPU-s), the planted fault ran its tree bench at four corners where it
+had run two (855 against 381 CPU-s), and most benches took longer for the
+same runs (chain 1,520 against 1,055 CPU-s); why was not looked into. `make sim` runs its
 seven benches at tt side by side; on commit 4ab1da0, with nothing else
 running on the 8 cores, it took 1,322 s of wall time, set by calib_a
 (1,301 CPU-s).
