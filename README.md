@@ -52,49 +52,51 @@ ss at 1.08 V and 125 C; ff at 1.32 V and -40 C; ss_cold at 1.08 V and
 specification's limits are in signoff/todtap.limits.toml; rows not met, or
 not built yet, are listed in signoff/pending.
 
-| Row | Bench | Limit | Figure (where worst) | Status |
-|---|---|---|---|---|
-| function_tt, function: output edges missing or out of code order | function | 0 | 0 at every corner | met |
-| span_a, range A tap 0 to tap 63, both supply ends | linearity_a | at least 5.2 ns | 7.15 ns (ff, 1.32 V) | met |
-| span_b, range B tap 0 to tap 63, both supply ends | linearity_b | at least 10.4 ns | 11.23 ns (ff, 1.32 V) | met |
-| dnl_a, DNL at the tap nodes | linearity_a | at most 0.5 LSB | 0.005 LSB (ff) | met |
-| dnl_b, DNL at the tap nodes | linearity_b | at most 0.5 LSB | 0.004 LSB (ff) | met |
-| inl_a, INL, end-point fit, ten mismatch samples | linearity_a | at most 1.5 LSB | 0.31 LSB (ff, sample 8) | met at the tap nodes |
-| inl_b, INL, end-point fit, ten mismatch samples | linearity_b | at most 1.5 LSB | 0.36 LSB (ff, sample 8) | met at the tap nodes |
-| duty_c0, duty_c32, duty_c63 | duty | 46 to 54 % | 48.2 % (code 63, ss_cold) to 50.3 % (code 0, ss) | met |
-| cal_a, range A calibration error | calib_a | within 1 tap | 0 at every corner (codes 36 tt, 28 ss, 43 ff, 25 ss_cold) | met |
-| cal_b, range B calibration error | calib_b | within 1 tap, tt | 0 (code 48, tt) | met |
-| power, range A, 200 MHz, code 32 | power | at most 1.0 mW | 0.737 mW (tt) | met |
-| step_a_slow, range-A step (stretch) | linearity_a | at most 120 ps | 177.8 ps (ss) | stretch, missed |
-| supply_tap63, tap-63 delay change over supply (stretch) | supply | at most 12 % | 21.96 % (tt) | stretch, missed |
+| Row | Bench | Limit | Figure (where worst) | Source | Status |
+|---|---|---|---|---|---|
+| function_tt, function: output edges missing or out of code order | function | 0 | 0 at every corner | extracted chain, other blocks schematic | met |
+| span_a, range A tap 0 to tap 63, both supply ends | linearity_a | at least 5.2 ns | 7.15 ns (ff, 1.32 V) | extracted chain, other blocks schematic | met |
+| span_b, range B tap 0 to tap 63, both supply ends | linearity_b | at least 10.4 ns | 11.23 ns (ff, 1.32 V) | extracted chain, other blocks schematic | met |
+| dnl_a, DNL at the tap nodes | linearity_a | at most 0.5 LSB | 0.005 LSB (ff) | extracted chain, other blocks schematic | met |
+| dnl_b, DNL at the tap nodes | linearity_b | at most 0.5 LSB | 0.004 LSB (ff) | extracted chain, other blocks schematic | met |
+| inl_a, INL, end-point fit, ten mismatch samples | linearity_a | at most 1.5 LSB | 0.31 LSB (ff, sample 8) | extracted chain, other blocks schematic | met at the tap nodes |
+| inl_b, INL, end-point fit, ten mismatch samples | linearity_b | at most 1.5 LSB | 0.36 LSB (ff, sample 8) | extracted chain, other blocks schematic | met at the tap nodes |
+| duty_c0, duty_c32, duty_c63 | duty | 46 to 54 % | 48.2 % (code 63, ss_cold) to 50.3 % (code 0, ss) | extracted chain, other blocks schematic | met |
+| cal_a, range A calibration error | calib_a | within 1 tap | 0 at every corner (codes 36 tt, 28 ss, 43 ff, 25 ss_cold) | extracted chain, other blocks schematic | met |
+| cal_b, range B calibration error | calib_b | within 1 tap, tt | 0 (code 48, tt) | extracted chain, other blocks schematic | met |
+| power, range A, 200 MHz, code 32 | power | at most 1.0 mW | 0.737 mW (tt) | extracted chain, other blocks schematic | met |
+| step_a_slow, range-A step (stretch) | linearity_a | at most 120 ps | 177.8 ps (ss) | extracted chain, other blocks schematic | stretch, missed |
+| supply_tap63, tap-63 delay change over supply (stretch) | supply | at most 12 % | 21.96 % (tt) | extracted chain, other blocks schematic | stretch, missed |
 
 INL is taken at the tap nodes; the spread of the 64 tree paths is not
 added to it yet (see signoff/pending). The mismatch rows run at ff. Ten samples at
-tt, ss and ss_cold, run once outside CI on commit 064af39, gave at most
+tt, ss and ss_cold, run once outside CI on commit 064af39 with the
+extracted chain and the other blocks' schematics, gave at most
 0.339 LSB (tt, range B), but 9 of those 60 runs found no operating point
 (design notes, Mismatch samples at tt, ss and ss_cold).
 
 Rows of the project's own configurations, for the design review:
 
-| Row | Bench | Limit | Figure (where worst) | Status |
-|---|---|---|---|---|
-| span_ratio, range-B step over range-A step, both supply ends | chain_ratio | at least 1.2 | 1.370 (ss, 1.08 V) | met |
-| span_a_max, range A tap 0 to tap 63, both supply ends | linearity_a | at most 13 ns | 12.38 ns (ss_cold, 1.08 V) | met |
-| read_margin, reference arrival to the FSM's read | calib_a | at least 1 ns | 2.74 ns (ss_cold) | met |
-| exit_a, edges missing or extra after cal_busy falls | calib_a | 0 | 0 at every corner | met |
-| exit_b | calib_b | 0 | 0 (tt) | met |
-| bias_ratio_n, NMOS current, range B over A | bias | 0.45 to 0.55 | 0.505 to 0.522 | met |
-| bias_ratio_p, PMOS current, range B over A | bias | 0.4 to 0.7 | 0.527 to 0.566 | met |
-| bias_settle, rails within 0.5 mV after a range change | bias | at most 1000 ns | 127 ns (ss) | met |
-| launch_offset, launch_ref one period after launch | launch | within 5 ps | -1.72 ps (ss_cold) | met |
-| launch_edges, runts or lost edges at mode changes | launch | 0 | 0 at every corner | met |
-| tree_select, all 64 codes through the tree alone | tree | 0 | 0 at every corner | met |
-| tree_spread, spread of the 64 tap-to-mux_out delays | tree_delay | at most 10 ps | 1.35 ps (tt) | met |
-| chain_dnl (signoff/delay_chain.toml), DNL of the drawn chain over both ranges | chain | at most 0.5 LSB | 0.006 LSB (ff) | met, SIGNOFF PASS with DRC, LVS and the layout fault |
+| Row | Bench | Limit | Figure (where worst) | Source | Status |
+|---|---|---|---|---|---|
+| span_ratio, range-B step over range-A step, both supply ends | chain_ratio | at least 1.2 | 1.370 (ss, 1.08 V) | extracted chain, other blocks schematic | met |
+| span_a_max, range A tap 0 to tap 63, both supply ends | linearity_a | at most 13 ns | 12.38 ns (ss_cold, 1.08 V) | extracted chain, other blocks schematic | met |
+| read_margin, reference arrival to the FSM's read | calib_a | at least 1 ns | 2.74 ns (ss_cold) | extracted chain, other blocks schematic | met |
+| exit_a, edges missing or extra after cal_busy falls | calib_a | 0 | 0 at every corner | extracted chain, other blocks schematic | met |
+| exit_b | calib_b | 0 | 0 (tt) | extracted chain, other blocks schematic | met |
+| bias_ratio_n, NMOS current, range B over A | bias | 0.45 to 0.55 | 0.505 to 0.522 | schematic | met |
+| bias_ratio_p, PMOS current, range B over A | bias | 0.4 to 0.7 | 0.527 to 0.566 | schematic | met |
+| bias_settle, rails within 0.5 mV after a range change | bias | at most 1000 ns | 127 ns (ss) | schematic | met |
+| launch_offset, launch_ref one period after launch | launch | within 5 ps | -1.72 ps (ss_cold) | schematic | met |
+| launch_edges, runts or lost edges at mode changes | launch | 0 | 0 at every corner | schematic | met |
+| tree_select, all 64 codes through the tree alone | tree | 0 | 0 at every corner | schematic | met |
+| tree_spread, spread of the 64 tap-to-mux_out delays | tree_delay | at most 10 ps | 1.35 ps (tt) | schematic | met |
+| chain_dnl (signoff/delay_chain.toml), DNL of the drawn chain over both ranges | chain | at most 0.5 LSB | 0.006 LSB (ff) | extracted chain, other blocks schematic | met, SIGNOFF PASS with DRC, LVS and the layout fault |
 
-The chain prints its rise-minus-fall span: at most 103 ps in range A and
-105 ps in range B without mismatch (ss_cold, 1.08 V), and 181 ps in range
-B on a mismatch sample at ff, under 0.5% of duty at code 63. After a range
+The chain prints its rise-minus-fall span. In the same CI run of 2fb1902
+(extracted chain) its magnitude was at most 103 ps in range A and 105 ps
+in range B without mismatch (ss_cold, 1.08 V), and 181 ps in range B on
+mismatch sample 2 at ff, under 0.5% of duty at code 63. After a range
 change, wait 0.2 us (the bias settling time, rounded up) before pulsing
 cal_start.
 
