@@ -45,7 +45,7 @@ sim: all $(BUILD)/delay_chain.gds
 mismatch: all
 	signoff sim signoff/todtap.toml linearity_a linearity_b \
 		--corner tt,ss,ff,ss_cold --samples 10 --out $(BUILD)/mismatch $(SIGNOFF_JOBS) \
-		2>&1 | tee $(BUILD)/mismatch.log
+		> $(BUILD)/mismatch.log 2>&1; status=$$?; cat $(BUILD)/mismatch.log; exit $$status
 
 # Delay chain layout in Magic, from the kit's device generators
 $(BUILD)/delay_chain.gds: layout/delay_chain.tcl
@@ -81,7 +81,8 @@ layout-png: $(BUILD)/delay_chain.gds
 # (design review R22), once outside CI
 calib-duty: all
 	signoff sim signoff/todtap.toml calib_a --corner ss_cold --at duty=0.45,0.55 \
-		--out $(BUILD)/calib_duty $(SIGNOFF_JOBS) 2>&1 | tee $(BUILD)/calib_duty.log
+		--out $(BUILD)/calib_duty $(SIGNOFF_JOBS) \
+		> $(BUILD)/calib_duty.log 2>&1; status=$$?; cat $(BUILD)/calib_duty.log; exit $$status
 
 # Crossed corners, once outside CI; the table is in
 # build/crossings/spec/table.md
@@ -89,7 +90,7 @@ CROSSING_BENCHES := power tree chain_ratio launch bias
 crossings: all
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) \
 		--corner ff_hot,ss_bcs,ff_wcs --out $(BUILD)/crossings $(SIGNOFF_JOBS) \
-		2>&1 | tee $(BUILD)/crossings.log
+		> $(BUILD)/crossings.log 2>&1; status=$$?; cat $(BUILD)/crossings.log; exit $$status
 
 # Script and logic tests, then sign-off of every configuration
 test: all test-scripts test-fsm test-cosim signoff

@@ -11,8 +11,9 @@ vss vss 0 0
 iref 0 iref_pin 20u
 rref iref_pin 0 1meg
 
-* clock, rising at 1 ns and every period after; duty is the high time at
-* the 50% points over the period (make calib-duty runs 0.45 and 0.55)
+* clock, rising at 1 ns and every period after; duty is the source's high
+* time at its 50% points over the 5 ns period, before the buffer (make
+* calib-duty runs 0.45 and 0.55)
 .param duty=0.5
 vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p {duty*5n-100p} 5n)
 xclk clk clk_src vdd 0 sg13g2_buf_4

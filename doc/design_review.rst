@@ -225,8 +225,9 @@ table.
      - The FSM reads early on a rising clk edge, which does not move with
        the duty.
      - ``read_margin`` at every corner with a 50% clock. The FSM testbench
-       fails a read on any edge but R(4+3n). ``make calib-duty`` (calib_a
-       at ss_cold with the extracted chain, clock duty 45% and 55%, once
-       outside CI on commit 0e92691 with the duty parameter added): code 25
+       fails a read on any edge but R(4+3n). calib_a at ss_cold with the
+       extracted chain and a 45% and a 55% clock (two ``signoff sim`` runs,
+       the commands that ``make calib-duty`` now gives, once outside CI on
+       commit 0e92691 with the duty parameter added): code 25
        of ideal 25, 0 exit errors, read_margin 2.737 ns at 45% and
        2.736 ns at 55%.

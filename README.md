@@ -102,8 +102,9 @@ cal_start.
 
 The FSM reads the arbiter on a rising clk edge, so the read does not move
 with the clock's duty: calib_a at ss_cold with the extracted chain and a
-45% or a 55% clock (`make calib-duty`, run once outside CI on commit
-0e92691 with the duty parameter added) found code 25, the ideal, with no
+45% or a 55% clock (two `signoff sim` runs, the commands that `make
+calib-duty` now gives, made once outside CI on commit 0e92691 with the duty
+parameter added) found code 25, the ideal, with no
 exit errors and a read margin of 2.74 ns at both.
 
 ### CPU time
