@@ -622,9 +622,10 @@ linearity_b's tt sample 3 was run again in plain ngspice on commit
 transient's own operating point fails as before, with NaN at iref_pin and
 vbp, also with ``itl1=1000``, with ``gminsteps=100`` and with an ``op``
 run first in the same deck. The circuit has an operating point with that
-sample; the stepping path of the transient passes through a bias at which
-a device model of the bias returns NaN. Which device, and at what bias,
-was not traced.
+sample, so the failure lies in the path that the transient's stepping
+takes, not in the circuit. The log shows NaN at those two nodes only as
+the last node voltages; which device model first returned NaN, and at
+what bias, was not traced.
 
 Fix: none yet. Among the samples that ran, ff gives the largest INL in
 both ranges, but the failed samples leave that unproven at tt and
