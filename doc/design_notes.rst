@@ -619,13 +619,13 @@ Cause: not found yet. The same decks converge without mismatch at every
 corner, there through ngspice's transient fallback at ss_cold. The deck of
 linearity_b's tt sample 3 was run again in plain ngspice on commit
 0e92691: an ``op`` alone converges by source stepping in 20 s, but the
-transient's own operating point fails as before, with NaN at iref_pin and
-vbp, also with ``itl1=1000``, with ``gminsteps=100`` and with an ``op``
+transient's own operating point fails as before ("trouble with node
+iref_pin"), also with ``itl1=1000``, with ``gminsteps=100`` and with an ``op``
 run first in the same deck. The circuit has an operating point with that
 sample, so the failure lies in the path that the transient's stepping
-takes, not in the circuit. The log shows NaN at those two nodes only as
-the last node voltages; which device model first returned NaN, and at
-what bias, was not traced.
+takes, not in the circuit. The log's last node voltages are NaN at
+iref_pin, vbp and most other nodes, with vdd at 0.08 V of its stepped
+value; which device first went wrong, and at what bias, was not traced.
 
 Fix: none yet. Among the samples that ran, ff gives the largest INL in
 both ranges, but the failed samples leave that unproven at tt and
