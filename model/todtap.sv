@@ -91,8 +91,10 @@ module todtap_model #(
     always @*
         if (!clk && !div_a) mode = cal_mode;
 
+    // Clear the divider unless cal_mode is known to be high, so that an FSM
+    // still in its unknown state before reset launches no reference edge
     always @(posedge clk) begin
-        if (!mode) begin
+        if (mode !== 1'b1) begin
             div_a <= 1'b0;
             div_b <= 1'b0;
             div_c <= 1'b0;
