@@ -199,9 +199,11 @@ pending list in signoff/pending.
 | circuits/ | one hand-written SPICE subcircuit per block, and todtap.sp, which wires them |
 | layout/ | the Magic script that draws the delay chain, and the script for its image |
 | rtl/ | the calibration FSM in SystemVerilog |
-| benches/ | ngspice testbenches, and the FSM's d_cosim include |
+| benches/ | ngspice testbenches, the FSM's d_cosim include, and the SystemVerilog testbenches of the logic bench |
 | scripts/ | Tcl scripts that compute the figures from the benches' waveforms |
-| tests/ | tests of the scripts and of the FSM, with their inputs in tests/cases/ |
+| tests/ | tests of the scripts and of the FSM, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (todtap.toml for the macro, delay_chain.toml for the drawn chain), the locked limits and the pending list |
 | crossings/ | the configuration of the crossed corners that `make crossings` runs outside CI |
-| doc/ | the design review table, the design notes and the delay chain's layout |
+| model/ | the timed SystemVerilog model of the analog macro and its testbench |
+| flow/ | the settings and constraints that take the FSM through the stock OpenROAD flow |
+| doc/ | the datasheet, the design review table, the design notes, the delay chain's layout and the datasheet's plots |
