@@ -42,6 +42,7 @@ cload edge_out 0 30f
 
 .control
 set num_threads=1
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(sel_tree0) v(sel_tree1) v(sel_tree2) v(sel_tree3)

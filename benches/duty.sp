@@ -44,6 +44,7 @@ cload edge_out 0 30f
 
 .control
 set num_threads=1
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 save v(edge_out) v(xdut.mux_out)

@@ -48,6 +48,7 @@ cload edge_out 0 30f
 
 .control
 set num_threads=1
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(edge_out)
