@@ -14,8 +14,8 @@ vdd vdd 0 {vdd}
 iref 0 iref_pin 20u
 rref iref_pin 0 1meg
 
-* one clock pulse, half a period of the range long; its rising edge and the
-* fall after it are measured
+* one clock pulse, half a period of the range long, whose rise and fall are
+* both measured
 vclk clk_src 0 pwl($CLOCK)
 xclk clk clk_src vdd 0 sg13g2_buf_4
 

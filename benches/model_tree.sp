@@ -1,13 +1,14 @@
 todtap model, tree and output buffer delays
 
-* Every code has a window of its own. The select counts up at the start of
-* each window, and all 64 taps rise after the select has settled and fall
-* after a short flat top. scripts/model.tcl fills in the upper-case fields.
+* scripts/model.tcl fills in the upper-case fields.
 .include $HEADER
 .include $ROOT/circuits/tap_tree.sp
 .include $ROOT/circuits/out_buffer.sp
 .include $STDCELL
 
+* Every code has a window of its own. The select counts up at the start of
+* each window, and all 64 taps rise after the select has settled and fall
+* after a short flat top.
 .param window=$WINDOW lead=$LEAD tap_delay=$TAP_DELAY tap_width=$TAP_WIDTH
 + tap_rise=$TAP_RISE tap_fall=$TAP_FALL
 

@@ -1,9 +1,6 @@
 todtap model, range-A span of the whole circuit
 
-* Three clock cycles at 200 MHz, then the clock stays low. Code 0 until
-* half a period after the third rising edge, then code 63. The third edge
-* is measured at both codes, so the last edge_out rise of the run is that
-* edge through tap 63. scripts/model.tcl fills in the upper-case fields.
+* scripts/model.tcl fills in the upper-case fields.
 .include $HEADER
 .include $NETLIST
 .include $ROOT/circuits/bias.sp
@@ -21,12 +18,14 @@ vss vss 0 0
 iref 0 iref_pin 20u
 rref iref_pin 0 1meg
 
-* clock, rising at 1, 6 and 11 ns
+* Run three clock cycles at 200 MHz (rising at 1, 6 and 11 ns), then hold
+* the clock low. The third edge is measured at code 0 and again at code 63,
+* so the last edge_out rise of the run is that edge through tap 63.
 vclk clk_src 0 pwl(0 0 1n 0 1.1n {vdd} 3.5n {vdd} 3.6n 0 6n 0 6.1n {vdd} 8.5n {vdd}
 + 8.6n 0 11n 0 11.1n {vdd} 13.5n {vdd} 13.6n 0)
 xclk clk clk_src vdd 0 sg13g2_buf_4
 
-* code 0, then 63 from 13.5 ns
+* code 0, then 63 from half a period after the third edge
 vsel sel_src 0 pwl(0 0 13.5n 0 13.6n {vdd})
 xsel0 sel0 sel_src vdd 0 sg13g2_buf_4
 xsel1 sel1 sel_src vdd 0 sg13g2_buf_4

@@ -630,3 +630,47 @@ value; which device first went wrong, and at what bias, was not traced.
 Fix: none yet. Among the samples that ran, ff gives the largest INL in
 both ranges, but the failed samples leave that unproven at tt and
 ss_cold.
+
+Model's arbiter unknown after reset
+-----------------------------------
+
+Failure: the first run of the logic bench's reset test counted 28 unknown
+outputs. early stayed unknown for 14 cycles after rst_n was released.
+
+Cause: before reset the FSM drives cal_mode unknown. The model's launch
+divider tested ``!mode``, which is not true for an unknown mode, so the
+divider ran, launch_ref rose and the arbiter copied the unknown mux_out
+into early. Nothing cleared early until the first calibration's reference
+edge.
+
+Fix: the model clears its divider unless cal_mode is known to be high,
+which is what the circuit does while cal_mode is low. The reset test then
+counts no unknown output. The FSM was not changed.
+
+Planted tree fault ran the tree's timing
+----------------------------------------
+
+Failure: in the clean-clone CI run of 2fb1902 the planted fault
+swap_tree_taps took 855 CPU-s and 300 s of wall time after the last bench,
+because its row, tree_select, came from a bench that also ran the tree's
+timing transients.
+
+Fix: the tree bench is now the DC selection sweep alone (43 CPU-s at tt),
+and the transients are the bench tree_timing, with the tree and its
+drivers in one include that both decks read. At tt, tree_timing printed
+the same delays, skew, edge and power as the old bench to the last digit
+(159 CPU-s).
+
+Waveform times printed to nine digits
+-------------------------------------
+
+Failure: the first tree run of the model bench wrote two time steps near
+100 ns with the same printed time, and the waveform reader rejected the
+file.
+
+Cause: ngspice prints nine significant digits by default, 1 fs at 100 ns,
+and a step near an edge can be shorter.
+
+Fix: every deck that writes a waveform past 100 ns sets ``numdgt=12``
+(model decks, calib_a, calib_b, function and duty). duty and function at
+tt gave the same figures as before within 0.005 % of duty.

@@ -114,8 +114,13 @@ proc flow::route_violations {path} {
 # The total must match the flow's own count in 6_drc_count.rpt.
 proc flow::final_drc {database count_path} {
     set text [read_report $database]
-    if {![regexp {<report-database>} $text] || ![regexp {<items>(.*)</items>} $text -> items]} {
+    if {![regexp {<report-database>} $text]} {
         wave::fail "$database: not a KLayout report database"
+    }
+    if {[regexp {<items\s*/>} $text]} {
+        set items ""
+    } elseif {![regexp {<items>(.*)</items>} $text -> items]} {
+        wave::fail "$database: no items section"
     }
     set density {}
     foreach {-> name description} [regexp -all -inline \
@@ -135,8 +140,10 @@ proc flow::final_drc {database count_path} {
     }
 
     set total [string trim [read_report $count_path]]
-    if {![regexp {^[0-9]+$} $total]} {
-        wave::fail "$count_path: expected one count, got '$total'"
+    set lines [split $total \n]
+    if {[llength $lines] != 1 || ![regexp {^[0-9]+$} $total]} {
+        wave::fail "$count_path: expected one count, got [llength $lines] line(s)\
+                beginning '[lindex $lines 0]'"
     }
     if {[wave::parse_count $total "DRC count in $count_path"] != $rules + $density_count} {
         wave::fail "$database: [expr {$rules + $density_count}] markers against $total in $count_path"
@@ -208,7 +215,7 @@ proc flow::figures {reports} {
             cpu_s [cpu_time [file join $reports cpu_time.txt]]]
 }
 
-# Run the flow, or only read the reports of an earlier run with -reports
+# Run the flow in SIGNOFF_DIR, or only read the reports of an earlier run with -reports
 proc flow::main {arguments} {
     lassign [wave::arguments $arguments {-reports}] options positional
     if {[llength $positional] != 0} {
@@ -220,8 +227,10 @@ proc flow::main {arguments} {
             wave::fail "$reports: no such folder"
         }
     } else {
-        set root [pwd]
-        set reports [run_flow $root [file join $root build flow]]
+        if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+            wave::fail "SIGNOFF_DIR is not set"
+        }
+        set reports [run_flow [pwd] [file join [file normalize $::env(SIGNOFF_DIR)] flow]]
     }
     return [figures $reports]
 }

@@ -8,7 +8,7 @@ namespace eval logic {}
 
 # Cases: name, then step, spread and seed of each range, then the periods
 # A period given as {K +1} or {K -1} is placed 1 ps above or below the
-# offset of tap K, so the code boundary is tried on both sides of a tap.
+# offset of code K, so the code boundary is tried on both sides.
 proc logic::cases {} {
     set uneven_a {105 0.4 11}
     set uneven_b {200 0.4 23}
@@ -20,15 +20,6 @@ proc logic::cases {} {
         tap_below $uneven_a $uneven_b {37 -1} {50 -1} \
         end_above $uneven_a $uneven_b {63 +1} {63 +1} \
         end_below $uneven_a $uneven_b {63 -1} {63 -1}]
-}
-
-# Period of one range in ps
-proc logic::period {delays period} {
-    if {[llength $period] == 1} {
-        return $period
-    }
-    lassign $period code side
-    return [logic_table::round [expr {[logic_table::offset $delays $code] + $side}]]
 }
 
 # Run one command under /usr/bin/time
@@ -159,14 +150,19 @@ proc logic::cpu_time {name} {
 }
 
 # Figures from the logs in one folder
+# Every case must have its log, and no other bench log may be there.
 proc logic::figures {folder} {
-    set logs [lsort [glob -nocomplain -directory $folder bench_*.log]]
-    if {[llength $logs] == 0} {
-        wave::fail "$folder: no bench_*.log"
+    set expected [lmap {name spec_a spec_b period_a period_b} [cases] {
+        set name bench_$name.log
+    }]
+    foreach log [lsort [glob -nocomplain -directory $folder bench_*.log]] {
+        if {[file tail $log] ni $expected} {
+            wave::fail "$log: no case of that name"
+        }
     }
     set failures 0
-    foreach log $logs {
-        incr failures [bench_failures $log]
+    foreach log $expected {
+        incr failures [bench_failures [file join $folder $log]]
     }
     return [list failures $failures \
             unknown_outputs [reset_unknowns [file join $folder reset.log]] \
@@ -184,8 +180,8 @@ proc logic::run_all {root folder} {
     foreach {name spec_a spec_b period_a period_b} [cases] {
         set delays_a [logic_table::range_delays {*}$spec_a]
         set delays_b [logic_table::range_delays {*}$spec_b]
-        set period_a [period $delays_a $period_a]
-        set period_b [period $delays_b $period_b]
+        set period_a [logic_table::period $delays_a $period_a]
+        set period_b [logic_table::period $delays_b $period_b]
         set expect_a [logic_table::expected_code $delays_a $period_a]
         set expect_b [logic_table::expected_code $delays_b $period_b]
         wave::note "logic: case $name, range a $period_a ps code $expect_a,\

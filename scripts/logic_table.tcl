@@ -76,3 +76,14 @@ proc logic_table::expected_code {delays period_ps} {
     }
     return $result
 }
+
+# Period of one range in ps
+# A period given as {K +1} or {K -1} lies 1 ps above or below the offset of
+# code K, and a lone number is the period itself.
+proc logic_table::period {delays period} {
+    if {[llength $period] == 1} {
+        return $period
+    }
+    lassign $period code side
+    return [round [expr {[offset $delays $code] + $side}]]
+}

@@ -112,7 +112,7 @@ proc bench::main {arguments} {
     cd $dir
     set kit [kit_root $header]
     set stdcell [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    set init {set num_threads=1 set ng_nomodcheck set norefvalue set numdgt=10}
+    set init [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"]
     foreach osdi {psp103 psp103_nqs r3_cmc mosvar} {
         set library [file join $kit libs.tech ngspice osdi $osdi.osdi]
         if {![file exists $library]} {
@@ -167,8 +167,13 @@ proc bench::main {arguments} {
     }
     set arrival [expr {[lindex [dict get $chain(a) launch] 0] + [lindex [dict get $chain(a) tap 63] 0]}]
     set stop [format %.2f [expr {$third_edge + $arrival / 1000 + 1.5 * $stretch}]]
-    set cosim [string map [list {$ROOT/build/todtap_cal.vvp} ./todtap_cal.vvp] \
-            [lindex [wave::read_text [file join $root benches todtap_cal_cosim.inc]] 1]]
+
+    # Point the FSM at the run folder's copy of its .vvp file
+    lassign [wave::read_text [file join $root benches todtap_cal_cosim.inc]] path cosim
+    set cosim [string map [list {$ROOT/build/todtap_cal.vvp} ./todtap_cal.vvp] $cosim]
+    if {[regexp -line {^[^*].*\$ROOT} $cosim] || ![regexp -line {^[^*].*"\./todtap_cal\.vvp"} $cosim]} {
+        wave::fail "$path: no \$ROOT/build/todtap_cal.vvp to point at the run folder's copy"
+    }
     file copy -force [file join $root build todtap_cal.vvp] todtap_cal.vvp
     set channel [open cosim.inc w]
     puts -nonewline $channel $cosim
@@ -214,7 +219,8 @@ proc bench::main {arguments} {
 
     # Compare the spans and find the duty extremes
     set model_span [model::model_span $sweep]
-    set transistor_span [model::whole_span [wave::load whole.txt] $vdd [expr {$switch * 1e-9}]]
+    set transistor_span [model::whole_span [wave::load whole.txt] $vdd \
+            [expr {$switch * 1e-9}] [expr {$arrival * 1e-12}]]
     lassign [model::duty_extremes $sweep] low low_range low_code high high_range high_code
     wave::note "model: lowest duty at range $low_range code $low_code, highest at range $high_range code $high_code"
 

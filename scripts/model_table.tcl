@@ -339,7 +339,10 @@ proc model::model_span {sweep} {
 # The clock rises three times and code 63 replaces code 0 at switch. The
 # code-0 edge is the first edge_out rise after the third clk rise, before the
 # switch, and the code-63 edge of the same clk edge is the last edge_out rise.
-proc model::whole_span {wave vdd switch} {
+# That edge must trail the third clk rise by at least earliest (the chain
+# run's launch and tap-63 delay), or else the run ended too soon and the last
+# rise came from the second clk edge.
+proc model::whole_span {wave vdd switch earliest} {
     set path [dict get $wave path]
     set level [expr {$vdd / 2}]
     set times [dict get $wave times]
@@ -356,6 +359,10 @@ proc model::whole_span {wave vdd switch} {
     if {$last <= $switch} {
         wave::fail "$path: no edge_out rise at code 63 after [wave::ns $switch]"
     }
+    if {$last - [lindex $clk_rises 2] < $earliest} {
+        wave::fail "$path: last edge_out rise [wave::ns $last] is less than\
+                [wave::ns $earliest] after the third clk rise, the run ends too soon"
+    }
     return [expr {($last - $first) * 1e9}]
 }
 
@@ -367,11 +374,12 @@ proc model::span_error {model transistors} {
 }
 
 # Check an ngspice log
-# An error line, a failed step or a missing rusage report all void the run.
+# An error line, an unknown command, a failed step or a missing rusage
+# report all void the run.
 proc model::check_log {name} {
     lassign [wave::read_text $name] path text
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M|\merror\s*:|timestep too small|aborted|cannot|not found|unknown (subckt|model|device)} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\M|\merror\s*:|timestep too small|aborted|cannot|not found|no such command|unknown (subckt|model|device)} $line]} {
             wave::fail "$path: ngspice reports '[string trim $line]'"
         }
     }

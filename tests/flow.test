@@ -48,6 +48,13 @@ test flow-1.2 {two router violations add to the DRC marker} -setup {
 } -match figures -result {violations 3 density_violations 2 setup_slack_ns 0.1958
     hold_slack_ns 0.096 cpu_s 102.79}
 
+test flow-1.3 {no DRC marker at all} -setup {
+    reports drc_clean {6_drc.lyrdb flow_drc_clean.lyrdb 6_drc_count.rpt 0}
+} -body {
+    figures [run flow {-reports drc_clean}]
+} -match figures -result {violations 0 density_violations 0 setup_slack_ns 0.1958
+    hold_slack_ns 0.096 cpu_s 102.79}
+
 # Worst slack in both orders
 test flow-2.1 {setup worst at fast, negative, and hold worst at slow} -setup {
     reports late {sta_slow.rpt flow_sta_slow_late.rpt sta_fast.rpt flow_sta_fast_late.rpt}
@@ -111,8 +118,36 @@ test flow-3.9 {empty CPU time file} -setup {
     failure [run flow {-reports no_time}]
 } -match glob -result {error: *cpu_time.txt: no step times}
 
-test flow-3.10 {missing reports folder} -body {
+test flow-3.10 {timing report cut off before the hold slack} -setup {
+    reports cut {sta_fast.rpt flow_sta_fast_cut.rpt}
+} -body {
+    failure [run flow {-reports cut}]
+} -match glob -result {error: *sta_fast.rpt: expected one 'worst slack min' line}
+
+test flow-3.11 {missing router report} -setup {
+    reports no_route {5_route_drc.rpt ""}
+} -body {
+    failure [run flow {-reports no_route}]
+} -match glob -result {error: *5_route_drc.rpt: no such file}
+
+test flow-3.12 {garbled DRC count} -setup {
+    reports bad_count {6_drc_count.rpt flow_cpu_time.txt}
+} -body {
+    failure [run flow {-reports bad_count}]
+} -match glob -result {error: *6_drc_count.rpt: expected one count, got 4 line(s) beginning 'user 75.46 system 16.93'}
+
+test flow-3.13 {garbled CPU time file} -setup {
+    reports bad_time {cpu_time.txt flow_route_drc.rpt}
+} -body {
+    failure [run flow {-reports bad_time}]
+} -match glob -result {error: *cpu_time.txt: unexpected line 'violation type: Short'}
+
+test flow-3.14 {missing reports folder} -body {
     failure [run flow {-reports nowhere}]
 } -match glob -result {error: *nowhere: no such folder}
+
+test flow-3.15 {no run folder} -body {
+    failure [run flow {} {SIGNOFF_DIR ""}]
+} -match glob -result {error: SIGNOFF_DIR is not set}
 
 finish

@@ -14,6 +14,11 @@ proc logs {name files} {
     set defaults {
         bench_uniform.log logic_bench_pass.txt
         bench_uneven.log logic_bench_pass.txt
+        bench_short.log logic_bench_pass.txt
+        bench_tap_above.log logic_bench_pass.txt
+        bench_tap_below.log logic_bench_pass.txt
+        bench_end_above.log logic_bench_pass.txt
+        bench_end_below.log logic_bench_pass.txt
         reset.log logic_reset_pass.txt
         cpu_time.txt logic_cpu_time.txt
     }
@@ -75,19 +80,25 @@ test logic-2.5 {missing reset log} -setup {
     failure [run logic {-logs no_reset}]
 } -match glob -result {error: *reset.log: no such file}
 
-test logic-2.6 {no bench log at all} -setup {
-    logs no_bench {bench_uniform.log "" bench_uneven.log ""}
+test logic-2.6 {a case without its log} -setup {
+    logs no_case {bench_end_below.log ""}
 } -body {
-    failure [run logic {-logs no_bench}]
-} -match glob -result {error: *no_bench: no bench_\*.log}
+    failure [run logic {-logs no_case}]
+} -match glob -result {error: *no_case/bench_end_below.log: no such file}
 
-test logic-2.7 {empty CPU time file} -setup {
+test logic-2.7 {a bench log of no known case} -setup {
+    logs extra_case {bench_other.log logic_bench_pass.txt}
+} -body {
+    failure [run logic {-logs extra_case}]
+} -match glob -result {error: *extra_case/bench_other.log: no case of that name}
+
+test logic-2.8 {empty CPU time file} -setup {
     logs no_time {cpu_time.txt empty.txt}
 } -body {
     failure [run logic {-logs no_time}]
 } -match glob -result {error: *cpu_time.txt: no run times}
 
-test logic-2.8 {no run folder} -body {
+test logic-2.9 {no run folder} -body {
     failure [run logic {} {SIGNOFF_DIR ""}]
 } -match glob -result {error: SIGNOFF_DIR is not set}
 
@@ -107,13 +118,22 @@ test logic-3.3 {a line shorter than one period returns 63} -body {
     logic_table::expected_code [logic_table::range_delays 70] 5000
 } -result 63
 
-test logic-3.4 {rise offsets, not falls, set the code} -body {
+# Code 37 lies at 3706 ps, 3700 ps of taps and 6 ps of tree.
+test logic-3.4 {a period 1 ps above or below a code's offset takes that code or the one below} -body {
+    set delays [logic_table::range_delays 100]
+    set above [logic_table::period $delays {37 +1}]
+    set below [logic_table::period $delays {37 -1}]
+    list $above $below [logic_table::expected_code $delays $above] \
+            [logic_table::expected_code $delays $below] [logic_table::period $delays 5000.0]
+} -result {3707.0 3705.0 37 36 5000.0}
+
+test logic-3.5 {rise offsets, not falls, set the code} -body {
     set delays [logic_table::range_delays 100]
     list [logic_table::offset $delays 1] [lindex [dict get $delays tap_fall] 1] \
             [lindex [dict get $delays tree_fall] 1]
 } -result {107.0 255.0 432.0}
 
-test logic-3.5 {uneven steps stay within their spread and repeat with the seed} -body {
+test logic-3.6 {uneven steps stay within their spread and repeat with the seed} -body {
     set first [dict get [logic_table::range_delays 105 0.4 11] tap_rise]
     set again [dict get [logic_table::range_delays 105 0.4 11] tap_rise]
     set steps [lmap later [lrange $first 1 end] earlier [lrange $first 0 end-1] {
@@ -124,7 +144,7 @@ test logic-3.5 {uneven steps stay within their spread and repeat with the seed} 
             [expr {[lindex $sorted end] <= 147.1}] [expr {[lindex $sorted end] - [lindex $sorted 0] > 40}]
 } -result {1 1 1 1}
 
-test logic-3.6 {a table holds every record of both ranges once} -body {
+test logic-3.7 {a table holds every record of both ranges once} -body {
     set lines [split [string trimright [logic_table::text [logic_table::range_delays 100] \
             [logic_table::range_delays 200]] \n] \n]
     set keys [lsort -unique [lmap line $lines {lrange $line 0 2}]]

@@ -321,32 +321,38 @@ test model-5.3 {duty: lowest in range b, highest in range a} -body {
 test model-6.1 {whole: code 0 and code 63 edges of the third clk rise} -setup {
     whole_file whole.txt {2.4e-9 7.4e-9 12.4e-9 16.2e-9 21.1e-9}
 } -body {
-    format %.4f [model::whole_span [wave::load [in_scratch whole.txt]] 1.2 13.5e-9]
+    format %.4f [model::whole_span [wave::load [in_scratch whole.txt]] 1.2 13.5e-9 9.2e-9]
 } -result 8.7000
 
 test model-6.2 {whole: no code-63 edge fails} -setup {
     whole_file whole_none.txt {2.4e-9 7.4e-9 12.4e-9}
 } -body {
-    fails {model::whole_span [wave::load [in_scratch whole_none.txt]] 1.2 13.5e-9}
+    fails {model::whole_span [wave::load [in_scratch whole_none.txt]] 1.2 13.5e-9 9.2e-9}
 } -match glob -result {error: *whole_none.txt: no edge_out rise at code 63 after 13.5 ns}
 
 test model-6.3 {whole: no code-0 edge fails} -setup {
     whole_file whole_late.txt {2.4e-9 7.4e-9 21.1e-9}
 } -body {
-    fails {model::whole_span [wave::load [in_scratch whole_late.txt]] 1.2 13.5e-9}
+    fails {model::whole_span [wave::load [in_scratch whole_late.txt]] 1.2 13.5e-9 9.2e-9}
 } -match glob -result {error: *whole_late.txt: no edge_out rise at code 0 between the third clk rise and 13.5 ns}
 
 test model-6.4 {whole: a missing clk edge fails} -setup {
     whole_file whole_clk.txt {2.4e-9 7.4e-9 12.4e-9 21.1e-9} {1e-9 6e-9}
 } -body {
-    fails {model::whole_span [wave::load [in_scratch whole_clk.txt]] 1.2 13.5e-9}
+    fails {model::whole_span [wave::load [in_scratch whole_clk.txt]] 1.2 13.5e-9 9.2e-9}
 } -match glob -result {error: *whole_clk.txt: clk rises 2 times, expected 3}
 
-test model-6.5 {span error in both directions} -body {
+test model-6.5 {whole: a run that ends before the code-63 edge of the third clk rise fails} -setup {
+    whole_file whole_short.txt {2.4e-9 7.4e-9 12.4e-9 16.2e-9}
+} -body {
+    fails {model::whole_span [wave::load [in_scratch whole_short.txt]] 1.2 13.5e-9 9.2e-9}
+} -match glob -result {error: *whole_short.txt: last edge_out rise 16.2 ns is less than 9.2 ns after the third clk rise, the run ends too soon}
+
+test model-6.6 {span error in both directions} -body {
     list [format %.4f [model::span_error 8.7 8.5]] [format %.4f [model::span_error 8.3 8.5]]
 } -result {2.3529 2.3529}
 
-test model-6.6 {span error of a zero span fails} -body {
+test model-6.7 {span error of a zero span fails} -body {
     fails {model::span_error 8.7 0}
 } -result {error: transistor span not positive (0 ns)}
 
@@ -367,9 +373,23 @@ test model-7.4 {log: a run cut short fails} -body {
     fails {model::check_log [file join $cases model_run_cut.txt]}
 } -match glob -result {error: *model_run_cut.txt: no analysis time, the run did not finish}
 
-test model-7.5 {log: a missing log fails} -body {
+test model-7.5 {log: an unknown command fails} -body {
+    fails {model::check_log [file join $cases model_run_command.txt]}
+} -match glob -result {error: *model_run_command.txt: ngspice reports 'num_threads=1: no such command available in ngspice'}
+
+test model-7.6 {log: a missing log fails} -body {
     fails {model::check_log [in_scratch no_such.log]}
 } -match glob -result {error: *no_such.log: no such file}
+
+# Bench set-up
+test model-8.1 {bench: no header from signoff fails} -body {
+    failure [run model {} [list SIGNOFF_HEADER "" SIGNOFF_NETLIST [file join $cases empty.txt]]]
+} -result {error: SIGNOFF_HEADER is not set; run this bench through signoff}
+
+test model-8.2 {bench: a header without the kit's MOS library fails} -body {
+    failure [run model {} [list SIGNOFF_HEADER [file join $cases empty.txt] \
+            SIGNOFF_NETLIST [file join $cases empty.txt]]]
+} -match glob -result {error: *empty.txt: no .lib line of cornerMOSlv.lib, cannot find the kit}
 
 # Model in Icarus
 # Range a: the path is 100 + 50 + 100 K + 600 + 200 ps rising and 70 ps
@@ -382,7 +402,7 @@ proc icarus {table} {
     file mkdir $folder
     file copy $table [file join $folder model_table.txt]
     exec iverilog -g2012 -Wall -o [file join $folder tb.vvp] \
-            [file join $root model todtap.sv] [file join $root model todtap_model_tb.sv]
+            [file join $root model todtap.sv] [file join $root model todtap_model_tb.sv] 2>@1
     set here [pwd]
     cd $folder
     set status [catch {exec vvp -n tb.vvp 2>@1} output]
@@ -390,7 +410,7 @@ proc icarus {table} {
     return [list $status $output]
 }
 
-test model-8.1 {icarus: known delays and duties through the model} -body {
+test model-9.1 {icarus: known delays and duties through the model} -body {
     lassign [icarus [table_file table.txt]] status output
     if {$status} {
         return "vvp failed: $output"
@@ -401,7 +421,7 @@ test model-8.1 {icarus: known delays and duties through the model} -body {
             [format %.3f [model::model_span $sweep]]
 } -result {{950.00 51.40} {7250.00 51.40} {1000.00 50.80} {3000.00 50.80} 6.300}
 
-test model-8.2 {icarus: a garbled table stops the model} -setup {
+test model-9.2 {icarus: a garbled table stops the model} -setup {
     table_file table.txt
     table_edit table.txt table_garbled.txt 5 "tap a 4 45O.000 860.000"
 } -body {
