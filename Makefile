@@ -13,7 +13,7 @@ BUILD := build
 SIGNOFF_JOBS ?=
 COSIM := $(BUILD)/cosim
 
-.PHONY: all sim mismatch calib-duty crossings test test-scripts test-fsm test-cosim signoff layout-png clean
+.PHONY: all sim mismatch calib-duty crossings mux-linearity sel-change power-b jitter plots test test-scripts test-fsm test-cosim signoff layout-png clean
 
 all: $(BUILD)/todtap_cal.vvp $(BUILD)/delay_chain.gds $(BUILD)/delay_chain.extracted.spice
 
@@ -91,6 +91,43 @@ crossings: all
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) \
 		--corner ff_hot,ss_bcs,ff_wcs --out $(BUILD)/crossings $(SIGNOFF_JOBS) \
 		> $(BUILD)/crossings.log 2>&1; status=$$?; cat $(BUILD)/crossings.log; exit $$status
+
+# Runs for the datasheet, once outside CI; each log and table is under
+# build/datasheet. INL and DNL at mux_out, ten mismatch samples at ff in
+# each range (about 19,000 CPU-s)
+DATASHEET := $(BUILD)/datasheet
+mux-linearity: all
+	@mkdir -p $(DATASHEET)
+	signoff sim datasheet/datasheet.toml mux_linearity_a mux_linearity_b \
+		--corner ff --samples 10 --out $(DATASHEET)/mux_linearity $(SIGNOFF_JOBS) \
+		> $(DATASHEET)/mux_linearity.log 2>&1; status=$$?; cat $(DATASHEET)/mux_linearity.log; exit $$status
+
+# Runts on edge_out when sel changes at eight phases of the clock
+sel-change: all
+	@mkdir -p $(DATASHEET)
+	signoff sim datasheet/datasheet.toml sel_change --corner tt,ss,ff \
+		--out $(DATASHEET)/sel_change $(SIGNOFF_JOBS) \
+		> $(DATASHEET)/sel_change.log 2>&1; status=$$?; cat $(DATASHEET)/sel_change.log; exit $$status
+
+# Power in range B at 100 MHz
+power-b: all
+	@mkdir -p $(DATASHEET)
+	signoff sim datasheet/datasheet.toml power --corner tt --at range_b=1 --at period=10n \
+		--out $(DATASHEET)/power_b $(SIGNOFF_JOBS) \
+		> $(DATASHEET)/power_b.log 2>&1; status=$$?; cat $(DATASHEET)/power_b.log; exit $$status
+
+# Jitter of tap 63 estimated from .noise, which runs without KLU
+jitter: all
+	@mkdir -p $(DATASHEET)
+	signoff sim datasheet/noise.toml noise_a --corner tt \
+		--out $(DATASHEET)/jitter $(SIGNOFF_JOBS) \
+		> $(DATASHEET)/jitter.log 2>&1; status=$$?; cat $(DATASHEET)/jitter.log; exit $$status
+
+# Datasheet plots from a finished sign-off run; needs gnuplot
+PLOT_RUN ?= $(BUILD)/signoff/todtap/spec
+plots:
+	@test -n "$(PLOT_LABEL)" || { echo "plots: set PLOT_LABEL to the run the curves come from"; exit 1; }
+	tclsh scripts/plots.tcl -label "$(PLOT_LABEL)" $(PLOT_RUN)
 
 # Script and logic tests, then sign-off of every configuration
 test: all test-scripts test-fsm test-cosim signoff

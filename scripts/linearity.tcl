@@ -129,17 +129,157 @@ proc tree_delays {name} {
     return [lmap k [lsort -integer [dict keys $delays]] {dict get $delays $k}]
 }
 
+# Find each code's passage through the tree
+# The select is read from sel0 to sel5, and a passage is a rising edge of the
+# code's tap while the select holds that code, with mux_out within 10% of
+# ground at the tap edge and rising before the select changes. mux_out
+# falls slowly after a select change, and a tap edge that overtakes the
+# fall would pass early. Where a code passes more than
+# once, the passage with the longest stable select before the tap edge is
+# kept. Returns one {delay setup hold} a code, in seconds.
+proc tree_passages {name vdd} {
+    global taps
+    set wave [wave::load $name]
+    set path [dict get $wave path]
+    set times [dict get $wave times]
+    set level [expr {$vdd / 2}]
+    set settled [expr {0.1 * $vdd}]
+    set mux [wave::signal $wave mux_out]
+    set mux_rises [wave::rises $times $mux $level]
+
+    # split the run where any select bit crosses
+    set changes {}
+    set bits {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set values [wave::signal $wave sel$bit]
+        lappend bits $values
+        lassign [wave::crossings $times $values $level] rises falls
+        lappend changes {*}$rises {*}$falls
+    }
+    set bounds [lsort -real -unique [list [lindex $times 0] {*}$changes [lindex $times end]]]
+
+    # take the code held in each interval
+    set intervals {}
+    foreach start [lrange $bounds 0 end-1] stop [lrange $bounds 1 end] {
+        set middle [expr {($start + $stop) / 2}]
+        set code 0
+        for {set bit 0} {$bit < 6} {incr bit} {
+            if {[wave::value_at $times [lindex $bits $bit] $middle] > $level} {
+                incr code [expr {1 << $bit}]
+            }
+        }
+        lappend intervals [list $code $start $stop]
+    }
+
+    set result {}
+    for {set k 0} {$k < $taps} {incr k} {
+        set tap_rises [wave::rises $times [wave::signal $wave tap$k] $level]
+        set best {}
+        foreach interval $intervals {
+            lassign $interval code start stop
+            if {$code != $k} {
+                continue
+            }
+            foreach rise [wave::inside $tap_rises $start $stop] {
+                set before [wave::value_at $times $mux $rise]
+                if {$before > $settled} {
+                    wave::fail "$path: mux_out is at [format %.3g $before] V, not settled low, when tap$k rises at [wave::ns $rise] with the select at $k"
+                }
+                set index [lsearch -sorted -real -bisect $mux_rises $rise]
+                set output [lindex $mux_rises $index+1]
+                if {$output eq "" || $output > $stop} {
+                    wave::fail "$path: mux_out does not rise after tap$k at [wave::ns $rise] before the select changes"
+                }
+                set setup [expr {$rise - $start}]
+                if {$best eq "" || $setup > [lindex $best 1]} {
+                    set best [list [expr {$output - $rise}] $setup [expr {$stop - $output}]]
+                }
+            }
+        }
+        if {$best eq ""} {
+            wave::fail "$path: code $k never passes the tree (no rising edge of tap$k while the select holds $k)"
+        }
+        lappend result $best
+    }
+    return $result
+}
+
+# Give the signed DNL and INL of every code
+# DNL of code 0 is 0 by definition.
+proc profile {times lsb} {
+    set first [lindex $times 0]
+    set dnl [list 0.0]
+    set inl {}
+    set k 0
+    foreach time $times {
+        if {$k > 0} {
+            lappend dnl [expr {($time - [lindex $times $k-1]) / $lsb - 1}]
+        }
+        lappend inl [expr {($time - $first) / $lsb - $k}]
+        incr k
+    }
+    return [list $dnl $inl]
+}
+
+# Write every code's delay from code 0, DNL and INL
+proc write_codes {name columns} {
+    set path [wave::input_path $name]
+    set header "# code"
+    foreach {label times} $columns {
+        append header " ${label}delay_ps ${label}dnl_lsb ${label}inl_lsb"
+    }
+    set lines [list $header]
+    set tables {}
+    foreach {label times} $columns {
+        set lsb [step $name $times]
+        lassign [profile $times $lsb] dnl inl
+        lappend tables [list $times $dnl $inl]
+    }
+    set count [llength [lindex $columns 1]]
+    for {set k 0} {$k < $count} {incr k} {
+        set line $k
+        foreach table $tables {
+            lassign $table times dnl inl
+            foreach value [list [expr {([lindex $times $k] - [lindex $times 0]) * 1e12}] \
+                    [lindex $dnl $k] [lindex $inl $k]] digits {3 5 5} {
+                # print a rounded zero without its sign
+                set text [format %.${digits}f $value]
+                if {$text == 0} {
+                    set text [format %.${digits}f 0]
+                }
+                append line " $text"
+            }
+        }
+        lappend lines $line
+    }
+    if {[catch {
+        set channel [open $path w]
+        puts $channel [join $lines \n]
+        close $channel
+    } message]} {
+        wave::fail "$path: cannot write ($message)"
+    }
+    wave::note "wrote $path"
+}
+
 proc main {arguments} {
     global tie
-    lassign [wave::arguments $arguments {-vdd -edge -tree_delays -fall_span}] options files
+    lassign [wave::arguments $arguments {-vdd -edge -tree_delays -fall_span -mux_out -codes}] options files
     if {[llength $files] < 1 || [llength $files] > 2} {
-        wave::fail "usage: linearity.tcl \[-vdd V\] \[-edge N\] \[-tree_delays FILE\] \[-fall_span 0|1\] TAPS \[TAPS_OTHER\]"
+        wave::fail "usage: linearity.tcl \[-vdd V\] \[-edge N\] \[-tree_delays FILE\] \[-fall_span 0|1\] \[-mux_out 0|1\] \[-codes FILE\] TAPS \[TAPS_OTHER\]"
     }
     set fall_span 0
     if {[dict exists $options -fall_span]} {
         set fall_span [dict get $options -fall_span]
         if {$fall_span ni {0 1}} {
             wave::fail "-fall_span takes 0 or 1, not '$fall_span'"
+        }
+    }
+    set mux_out 0
+    if {[dict exists $options -mux_out]} {
+        set mux_out [dict get $options -mux_out]
+        if {$mux_out ni {0 1}} {
+            wave::fail "-mux_out takes 0 or 1, not '$mux_out'"
         }
     }
     set vdd [wave::vdd $options]
@@ -205,6 +345,37 @@ proc main {arguments} {
         set output_times [lmap time $times delay $delays {expr {$time + $delay}}]
         set output_lsb [step "tree output" $output_times]
         lappend figures inl_mux_max_lsb [lindex [inl $output_times $output_lsb] 0]
+    }
+
+    # measure the codes at mux_out, each on its own passage through the tree
+    set columns [list "" $times]
+    if {$mux_out} {
+        set passages [tree_passages $name $vdd]
+        set delays [lsearch -all -inline -subindices -index 0 $passages *]
+        set mux_times [lmap time $times delay $delays {expr {$time + $delay}}]
+        set mux_lsb [step "$name at mux_out" $mux_times]
+        lassign [dnl $mux_times $mux_lsb] mux_dnl mux_dnl_code
+        lassign [inl $mux_times $mux_lsb] mux_inl mux_inl_code
+        set sorted [lsort -real $delays]
+        set setups [lsort -real [lsearch -all -inline -subindices -index 1 $passages *]]
+        set holds [lsort -real [lsearch -all -inline -subindices -index 2 $passages *]]
+        lappend figures \
+            mux_span_ns [expr {([lindex $mux_times end] - [lindex $mux_times 0]) * 1e9}] \
+            mux_step_ps [expr {$mux_lsb * 1e12}] \
+            mux_dnl_max_lsb $mux_dnl \
+            mux_dnl_worst_code $mux_dnl_code \
+            mux_inl_max_lsb $mux_inl \
+            mux_inl_worst_code $mux_inl_code \
+            tree_delay_min_ps [expr {[lindex $sorted 0] * 1e12}] \
+            tree_delay_spread_ps [expr {([lindex $sorted end] - [lindex $sorted 0]) * 1e12}] \
+            select_setup_min_ps [expr {[lindex $setups 0] * 1e12}] \
+            select_hold_min_ps [expr {[lindex $holds 0] * 1e12}]
+        lappend columns mux_ $mux_times
+    }
+
+    # write the per-code table for the datasheet's curves
+    if {[dict exists $options -codes]} {
+        write_codes [dict get $options -codes] $columns
     }
     return $figures
 }

@@ -273,4 +273,169 @@ test linearity-6.5 {-fall_span takes only 0 or 1} -body {
     failure [run linearity {-fall_span yes even.txt}]
 } -result {error: -fall_span takes 0 or 1, not 'yes'}
 
+# Codes at mux_out
+# Every tap rises at 1 + 0.05k ns and at 7 + 0.1k ns (edge 2), and once more
+# at 20 + k ns, where the select holds code k from 0.4 ns before the tap edge
+# to 0.6 ns after it. mux_out rises 0.4 ns after that edge, moved by the
+# per-code offsets in ps, and falls 0.5 ns after it. Codes in skip are never
+# selected, and a code in early has mux_out rise 0.1 ns before its tap.
+proc mux_file {name {offsets {}} {skip {}} {early {}}} {
+    set signals [list v(xdut.vbn) [level 0.5]]
+    set output {}
+    set select {}
+    for {set k 0} {$k < 64} {incr k} {
+        set edges [list [list [expr {1e-9 + $k * 50e-12}] [expr {4.5e-9 + $k * 30e-12}]] \
+            [list [expr {7e-9 + $k * 100e-12}] [expr {13e-9 + $k * 100e-12}]] \
+            [list [expr {20e-9 + $k * 1e-9}] ""]]
+        lappend signals v(tap$k) [pulses $edges]
+        if {$k in $skip} {
+            continue
+        }
+        set offset [expr {[dict exists $offsets $k] ? [dict get $offsets $k] : 0}]
+        set rise [expr {20.4e-9 + $k * 1e-9 + $offset * 1e-12}]
+        if {$k in $early} {
+            set rise [expr {19.9e-9 + $k * 1e-9}]
+        }
+        lappend output [list $rise [expr {20.5e-9 + $k * 1e-9}]]
+        lappend select [list [expr {19.6e-9 + $k * 1e-9}] $k]
+    }
+    lappend signals v(mux_out) [pulses $output]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set value 0.0
+        set points [list 0.0 0.0]
+        foreach change $select {
+            lassign $change time code
+            set next [expr {($code >> $bit) & 1 ? 1.2 : 0.0}]
+            if {$next != $value} {
+                lappend points [expr {$time - 10e-12}] $value [expr {$time + 10e-12}] $next
+                set value $next
+            }
+        }
+        lappend signals v(sel$bit) $points
+    }
+    return [write_wave $name 90e-9 $signals]
+}
+
+set mux_even {span_ns 6.3 step_ps 100 dnl_max_lsb 0 dnl_worst_code * inl_max_lsb 0 inl_worst_code *}
+
+test linearity-7.1 {every code through the tree with one delay} -setup {
+    mux_file mux.txt
+} -body {
+    figures [run linearity {-mux_out 1 mux.txt}]
+} -match figures -result [concat $mux_even {mux_span_ns 6.3 mux_step_ps 100 mux_dnl_max_lsb 0 mux_dnl_worst_code *
+    mux_inl_max_lsb 0 mux_inl_worst_code * tree_delay_min_ps 400 tree_delay_spread_ps 0
+    select_setup_min_ps 400 select_hold_min_ps 200}]
+
+test linearity-7.2 {code 20 slow through the tree} -setup {
+    mux_file mux_slow.txt {20 40}
+} -body {
+    figures [run linearity {-mux_out 1 mux_slow.txt}]
+} -match figures -result [concat $mux_even {mux_span_ns 6.3 mux_step_ps 100 mux_dnl_max_lsb 0.4 mux_dnl_worst_code 20
+    mux_inl_max_lsb 0.4 mux_inl_worst_code 20 tree_delay_min_ps 400 tree_delay_spread_ps 40
+    select_setup_min_ps 400 select_hold_min_ps 160}]
+
+test linearity-7.3 {worst tree path first} -setup {
+    mux_file mux_first.txt {10 -45 50 30}
+} -body {
+    figures [run linearity {-mux_out 1 mux_first.txt}]
+} -match figures -result [concat $mux_even {mux_span_ns 6.3 mux_step_ps 100 mux_dnl_max_lsb 0.45 mux_dnl_worst_code 10
+    mux_inl_max_lsb 0.45 mux_inl_worst_code 10 tree_delay_min_ps 355 tree_delay_spread_ps 75
+    select_setup_min_ps 400 select_hold_min_ps 170}]
+
+test linearity-7.4 {worst tree path last} -setup {
+    mux_file mux_last.txt {10 -30 50 45}
+} -body {
+    figures [run linearity {-mux_out 1 mux_last.txt}]
+} -match figures -result [concat $mux_even {mux_span_ns 6.3 mux_step_ps 100 mux_dnl_max_lsb 0.45 mux_dnl_worst_code 50
+    mux_inl_max_lsb 0.45 mux_inl_worst_code 50 tree_delay_min_ps 370 tree_delay_spread_ps 75
+    select_setup_min_ps 400 select_hold_min_ps 155}]
+
+test linearity-7.5 {tap 63 at mux_out moves the end-point step} -setup {
+    mux_file mux_end.txt {63 63}
+} -body {
+    figures [run linearity {-mux_out 1 mux_end.txt}]
+} -match figures -result [concat $mux_even {mux_span_ns 6.363 mux_step_ps 101 mux_dnl_max_lsb 0.6138614 mux_dnl_worst_code 63
+    mux_inl_max_lsb 0.6138614 mux_inl_worst_code 62 tree_delay_min_ps 400 tree_delay_spread_ps 63
+    select_setup_min_ps 400 select_hold_min_ps 200}]
+
+test linearity-7.6 {per-code table} -setup {
+    mux_file mux_slow.txt {20 40}
+} -body {
+    set result [run linearity {-mux_out 1 -codes codes.txt mux_slow.txt}]
+    set lines [split [slurp [file join $scratch codes.txt]] \n]
+    list [dict get $result code] [lindex $lines 0] [lindex $lines 1] [lindex $lines 21] [lindex $lines 22] [lindex $lines 64]
+} -result [list 0 {# code delay_ps dnl_lsb inl_lsb mux_delay_ps mux_dnl_lsb mux_inl_lsb} \
+    {0 0.000 0.00000 0.00000 0.000 0.00000 0.00000} \
+    {20 2000.000 0.00000 0.00000 2040.000 0.40000 0.40000} \
+    {21 2100.000 0.00000 0.00000 2100.000 -0.40000 0.00000} \
+    {63 6300.000 0.00000 0.00000 6300.000 0.00000 0.00000}]
+
+test linearity-7.7 {per-code table of the taps alone, with the signs kept} -setup {
+    taps_file early.txt {30 -45 31 -10}
+} -body {
+    set result [run linearity {-codes tap_codes.txt early.txt}]
+    set lines [split [slurp [file join $scratch tap_codes.txt]] \n]
+    list [dict get $result code] [lindex $lines 0] [lindex $lines 31] [lindex $lines 32] [lindex $lines 33] [llength [lsearch -all -inline -not $lines {}]]
+} -result [list 0 {# code delay_ps dnl_lsb inl_lsb} {30 2955.000 -0.45000 -0.45000} \
+    {31 3090.000 0.35000 -0.10000} {32 3200.000 0.10000 0.00000} 65]
+
+test linearity-7.8 {a code never selected} -setup {
+    mux_file mux_gap.txt {} {37}
+} -body {
+    failure [run linearity {-mux_out 1 mux_gap.txt}]
+} -match glob -result {error: *mux_gap.txt: code 37 never passes the tree (no rising edge of tap37 while the select holds 37)}
+
+test linearity-7.9 {mux_out already high at the tap edge} -setup {
+    mux_file mux_early.txt {} {} {12}
+} -body {
+    failure [run linearity {-mux_out 1 mux_early.txt}]
+} -match glob -result {error: *mux_early.txt: mux_out is at 1.2 V, not settled low, when tap12 rises at 32 ns with the select at 12}
+
+# mux_out held at 0.3 V across the edge of tap 20
+test linearity-7.14 {mux_out still falling at the tap edge} -setup {
+    mux_file mux_falling.txt
+    set path [file join $scratch mux_falling.txt]
+    set wave [slurp $path]
+    set lines [split $wave \n]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set column [lsearch $header v(mux_out)]
+    set edited {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == [llength $header] && [string is double [lindex $fields 0]]
+                && (abs([lindex $fields 0] - 39.99e-9) < 1e-15 || abs([lindex $fields 0] - 40.01e-9) < 1e-15)} {
+            lset fields $column 0.3
+            set line " [join $fields {  }]"
+        }
+        lappend edited $line
+    }
+    set channel [open $path w]
+    puts -nonewline $channel [join $edited \n]
+    close $channel
+} -body {
+    failure [run linearity {-mux_out 1 mux_falling.txt}]
+} -match glob -result {error: *mux_falling.txt: mux_out is at 0.3 V, not settled low, when tap20 rises at 40 ns with the select at 20}
+
+test linearity-7.10 {mux_out rising after the select has moved on} -setup {
+    mux_file mux_late.txt {44 700}
+} -body {
+    failure [run linearity {-mux_out 1 mux_late.txt}]
+} -match glob -result {error: *mux_late.txt: mux_out does not rise after tap44 at 64 ns before the select changes}
+
+test linearity-7.11 {no mux_out in the file} -setup {
+    taps_file even.txt
+} -body {
+    failure [run linearity {-mux_out 1 even.txt}]
+} -match glob -result {error: *even.txt: no signal mux_out in the header}
+
+test linearity-7.12 {-mux_out takes only 0 or 1} -body {
+    failure [run linearity {-mux_out 2 even.txt}]
+} -result {error: -mux_out takes 0 or 1, not '2'}
+
+test linearity-7.13 {per-code table into a missing folder} -setup {
+    taps_file even.txt
+} -body {
+    failure [run linearity {-codes nowhere/codes.txt even.txt}]
+} -match glob -result {error: *nowhere/codes.txt: cannot write *}
+
 finish
