@@ -25,8 +25,10 @@ vclk clk_src 0 pwl(0 0 1n 0 1.1n {vdd} 3.5n {vdd} 3.6n 0 6n 0 6.1n {vdd} 8.5n {v
 + 8.6n 0 11n 0 11.1n {vdd} 13.5n {vdd} 13.6n 0)
 xclk clk clk_src vdd 0 sg13g2_buf_4
 
-* code 0, then 63 from half a period after the third edge
-vsel sel_src 0 pwl(0 0 13.5n 0 13.6n {vdd})
+* code 0, then 63 from 4 ns after the third edge, late enough for a slow
+* output edge at code 0 and early enough for the tree to settle before tap
+* 63 carries that edge
+vsel sel_src 0 pwl(0 0 15n 0 15.1n {vdd})
 xsel0 sel0 sel_src vdd 0 sg13g2_buf_4
 xsel1 sel1 sel_src vdd 0 sg13g2_buf_4
 xsel2 sel2 sel_src vdd 0 sg13g2_buf_4

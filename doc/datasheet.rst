@@ -75,7 +75,49 @@ is why the macro reports taps per period. To place an edge at a fraction f
 of the period, use the code f × taps, rounded, after a calibration at the
 present range and conditions.
 
-@@SEL_CHANGE@@
+Select changes
+~~~~~~~~~~~~~~
+
+A change of sel can put a runt on edge_out or drop or add one edge, and
+no phase of the clock is safe for every pair of codes. A change is free of
+runts only if it reaches the tree while the old and the new tap are at the
+same level. For adjacent codes that fails for one step twice per period,
+and for codes far apart for their delay difference, taken modulo the
+period. Treat edge_out as invalid for one period after sel changes, and
+gate your timer's use of it for that period.
+
+The sel_change bench changed sel at eight phases of the clock between
+codes 8 and 55 and between codes 31 and 32, and once from 8 to 31, with
+the whole circuit in range A (``make sel-change``, run outside CI). Pulses
+under 1 ns or swings that miss the 10 % and 90 % bands were counted as
+runts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Runts
+     - Partial swings
+     - Extra, missing edges
+     - Narrowest pulse
+   * - tt (commit 6314bc8)
+     - 7
+     - 2
+     - 2, 1
+     - 0.15 ns
+   * - ss (commit 010341b)
+     - 5
+     - 1
+     - 2, 2
+     - 0.49 ns
+   * - ff (commit 010341b)
+     - 2
+     - 1
+     - 1, 0
+     - 0.12 ns
+
+Figures from the schematic of every block but the chain, which is its
+extracted layout.
 
 Calibration
 -----------
@@ -117,4 +159,310 @@ at once (taps 0, cal_busy and cal_mode low, sel_tree equal to sel). The FSM
 leaves reset on the second rising clk edge after rst_n rises, and a
 cal_start sampled on any later rising edge starts a calibration.
 
-@@RESULTS@@
+Specification rows
+------------------
+
+Every row is held by ``signoff run`` in CI at every corner unless the
+corner column names one. The corners are tt (1.2 V, 27 C), ss (1.08 V,
+125 C), ff (1.32 V, -40 C) and ss_cold (ss, 1.08 V, -40 C). A figure's
+source is the simulated view: the delay chain with its replica head is its
+drawn layout, a capacitance-only extraction made by Magic, and every other
+block is its hand-written schematic. Model figures come from the timed
+SystemVerilog model, with delays taken from those views at the same
+corner. Unless a row says otherwise, the figures come from the clean-clone CI run of commit 3dca9d5 on 2026-12-24, and
+the worst corner is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 24 12 20
+
+   * - Row
+     - Limit
+     - Figure (corner)
+     - Corners
+     - Source
+   * - function_tt, function: output edges missing or out of code order, whole circuit, range A
+     - 0
+     - 0 (every corner)
+     - tt; every
+     - extracted chain, other blocks schematic
+   * - span_a: range A, tap 0 to tap 63, both supply ends
+     - at least 5.2 ns
+     - 7.151 ns (ff, 1.32 V)
+     - every
+     - extracted chain, other blocks schematic
+   * - span_b: range B, tap 0 to tap 63, both supply ends
+     - at least 10.4 ns
+     - 11.234 ns (ff, 1.32 V)
+     - every
+     - extracted chain, other blocks schematic
+   * - dnl_a: DNL at the tap nodes, range A
+     - within 0.5 LSB
+     - 0.0052 LSB (ff)
+     - every
+     - extracted chain, other blocks schematic
+   * - dnl_b: DNL at the tap nodes, range B
+     - within 0.5 LSB
+     - 0.0043 LSB (ff)
+     - every
+     - extracted chain, other blocks schematic
+   * - inl_a: end-point INL, range A, ten mismatch samples
+     - within 1.5 LSB
+     - 0.310 LSB (sample 8)
+     - ff
+     - extracted chain, other blocks schematic
+   * - inl_b: end-point INL, range B, ten mismatch samples
+     - within 1.5 LSB
+     - 0.363 LSB (sample 8)
+     - ff
+     - extracted chain, other blocks schematic
+   * - duty_c0, duty_c32, duty_c63: duty at codes 0, 32 and 63, 50 % clock
+     - 46 to 54 %
+     - 48.25 % (code 63, ss_cold) to 50.35 % (code 0, ss)
+     - every
+     - extracted chain, other blocks schematic
+   * - cal_a: range A calibration code minus the ideal code
+     - within 1 tap
+     - 0 (codes 36 tt, 28 ss, 43 ff, 25 ss_cold)
+     - every
+     - extracted chain, other blocks schematic, FSM in d_cosim
+   * - cal_b: range B calibration code minus the ideal code
+     - within 1 tap
+     - 0 (code 48)
+     - tt
+     - extracted chain, other blocks schematic, FSM in d_cosim
+   * - power: range A, 200 MHz, code 32, calibration idle
+     - at most 1.0 mW
+     - 0.737 mW
+     - tt
+     - extracted chain, other blocks schematic
+   * - model_span_a: model against transistors, range-A span at edge_out
+     - within 3 %
+     - 0.23 % (ff)
+     - every
+     - model, and the whole circuit (extracted chain, other blocks schematic)
+   * - model_duty_min, model_duty_max: duty at every code, both ranges
+     - 46 to 54 %
+     - 48.48 % to 50.62 % (ss_cold)
+     - every
+     - model
+   * - logic_bench: failures of the FSM's self-checking bench around the model
+     - 0
+     - 0
+     - once
+     - model and RTL in Icarus
+   * - logic_reset: unknown outputs after reset from an unknown state
+     - 0
+     - 0
+     - once
+     - model and RTL in Icarus
+   * - flow_drc: routing and DRC violations of the FSM's block
+     - 0
+     - 0 (15 density markers not counted, see Calibration logic)
+     - once
+     - stock OpenROAD flow
+   * - flow_setup: worst setup slack, slow and fast Liberty, 5 % derate
+     - at least 0
+     - 0.196 ns
+     - once
+     - stock OpenROAD flow
+   * - flow_hold: worst hold slack, slow and fast Liberty, 5 % derate
+     - at least 0
+     - 0.096 ns
+     - once
+     - stock OpenROAD flow
+   * - supply_tap63 (stretch): tap-63 delay change over the supply range
+     - at most 12 %
+     - 21.96 %, missed
+     - tt
+     - extracted chain, other blocks schematic
+   * - step_a_slow (stretch): range-A step at the slow corner
+     - at most 120 ps
+     - 177.8 ps, missed
+     - ss
+     - extracted chain, other blocks schematic
+
+Taps per period
+---------------
+
+taps is the last tap whose delay from tap 0 is at most one period, 5 ns in
+range A and 10 ns in range B. The model bench computes it at every corner
+from the block runs, and the calibration benches (range A at every corner,
+range B at tt) return the same codes with the whole circuit and the FSM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range A, 5 ns
+     - Range B, 10 ns
+     - Calibration, range A
+   * - tt (1.2 V, 27 C)
+     - 36
+     - 48
+     - 36 (range B: 48)
+   * - ss (1.08 V, 125 C)
+     - 28
+     - 40
+     - 28
+   * - ff (1.32 V, -40 C)
+     - 44
+     - 56
+     - 43
+   * - ss_cold (1.08 V, -40 C)
+     - 25
+     - 34
+     - 25
+
+At ff the model's tap 44 and the calibration's 43 lie within the row's
+one tap: the line crosses one period close to tap 44 there, and the two
+benches see the arbiter's decision from different views.
+
+Power
+-----
+
+The power row holds range A at 200 MHz with code 32 selected and
+calibration idle (tt, 1.2 V, 27 C): 0.737 mW. In range B at 100 MHz,
+code 32, the macro draws 0.382 mW (``make power-b``, run outside CI on
+commit 701ae40, extracted chain). The reference current is counted as
+drawn from vdd. The FSM's own power is not included.
+
+Jitter
+------
+
+An estimate from ngspice's small-signal noise analysis gives
+15.1 ps rms of jitter at tap 63 in range A at tt (``make jitter``, run
+outside CI on commit 010341b, schematic bias and the chain's devices).
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so this is an estimate, not a simulated jitter. The bias rails
+give 15.0 ps of it: their noise, averaged over the line's flight time, is
+114 uV on vbn and 241 uV on vbp, mostly flicker noise of the mirror
+devices, and it moves every cell together, so it adds linearly along the
+line. The 132 transitions of the line add 2.25 ps in quadrature, each
+starve device's noise charge over one transition divided by its current.
+The switches, the wiring and the chain's own load on the rails are left
+out, the two rails are taken as fully correlated, and the noise band is
+1 kHz to 100 GHz, so drift slower than about 1 ms is not included.
+
+Linearity at the output
+-----------------------
+
+The linearity rows are held at the tap nodes. At mux_out each code
+also passes its own tree path, whose mismatch adds to INL. The
+mux_linearity benches (``make mux-linearity``, outside CI) run every code
+through the tree in one run per mismatch sample, so each code's tree delay
+comes from the same sample as its tap time. Two of the ten fixed-seed
+samples at ff have run in each range, on commit 5a117a8 (extracted chain,
+other blocks schematic). The other eight per range have not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range, sample
+     - INL, DNL at the taps (LSB)
+     - INL, DNL at mux_out (LSB)
+     - Tree path spread (ps)
+   * - A, 1
+     - 0.120, 0.059
+     - 0.142, 0.121
+     - 18.9
+   * - A, 2
+     - 0.128, 0.056
+     - 0.145, 0.121
+     - 25.3
+   * - B, 1
+     - 0.200, 0.085
+     - 0.232, 0.130
+     - 21.2
+   * - B, 2
+     - 0.148, 0.067
+     - 0.164, 0.102
+     - 27.6
+
+The tree adds 0.02 to 0.03 LSB of INL in these samples. In CI the
+row tree_spread_mismatch holds the spread of the 64 tree paths with
+mismatch (three samples at tt) to 56 ps, half of the shortest range-A
+step.
+
+Curves
+------
+
+The curves are drawn by ``make plots`` (scripts/plots.tcl with gnuplot)
+from the run folders of the clean-clone CI run of commit 3dca9d5 on 2026-12-24. Each plot names that run and its source in
+its title.
+
+.. figure:: delay_a.png
+
+   Range A, delay of each tap from tap 0 at every corner. Extracted chain,
+   other blocks schematic.
+
+.. figure:: delay_b.png
+
+   Range B, the same.
+
+.. figure:: linearity_a.png
+
+   Range A, DNL and end-point INL at the tap nodes against the code, at
+   every corner without mismatch. Extracted chain, other blocks schematic.
+
+.. figure:: linearity_b.png
+
+   Range B, the same.
+
+.. figure:: delay_model.png
+
+   Delay from the clk rising edge to edge_out rising for every code and
+   both ranges, from the model with the block delays of each corner.
+
+.. figure:: duty_model.png
+
+   Duty of edge_out for a 50 % clock at every code and both ranges, from
+   the model.
+
+.. figure:: delay_chain.png
+
+   The drawn delay chain with its dummies and the arbiter's replica head,
+   346.2 by 17.6 um.
+
+Model
+-----
+
+model/todtap.sv is a timed model of the analog macro for logic simulation.
+Its ports are those of the analog macro that the FSM sees: clk, range_b,
+sel_tree and cal_mode in, edge_out and early out. Each delay comes from a
+table, one record per range for the launch block and the output buffer and
+one per range and code for each tap and each tree path, all as rise and
+fall delays in ps. Every code has its own path from the chain input
+through its tree path to edge_out. The launch divider and the arbiter are
+modelled from the same table: the reference reaches the arbiter one period
+after the launch edge plus the delay of tap 0 through code 0's path,
+because the replica head and replica tree copy those, and early is the
+level of mux_out when the reference arrives.
+
+The model bench builds the table at each corner from block runs of the
+extracted chain in both ranges and of the tree and output buffer with
+every code selected, then runs the model over every code in both ranges
+and compares its range-A span at edge_out, code 0 to code 63, with a short
+whole-circuit transistor run. The table stays in the run folder.
+
+Calibration logic
+-----------------
+
+The FSM (rtl/todtap_cal.sv) runs at up to 200 MHz. Its select updates
+are falling-edge registers, timed as half-cycle paths. The logic bench
+runs the FSM around the model in Icarus with tables of several line
+lengths and periods, and a reset test from an unknown state. The stock
+OpenROAD flow of the kit takes the FSM to a routed block at the slow and
+fast Liberty corners with a 5 % derate.
+
+In the flow bench the FSM synthesises to 125 cells, 28 of them
+flip-flops, on a 126.72 by 126.72 um block at 36 % utilisation. The
+worst setup path is the half-cycle path from the falling-edge cal_mode
+register to the sel_tree[5] output at the slow corner. The slacks are
+read by OpenROAD from the final database and its extracted parasitics with
+one Liberty corner loaded at a time, and both corners use the same wire
+RC, because the flow extracts with one set of rules. The kit's DRC deck
+also reports 15 density and coverage markers, one per layer over the whole
+block. Those rules are written for a filled chip, and the stock flow fills
+no Activ or GatPoly, so the markers are not counted as violations. They
+are listed as open in signoff/pending.

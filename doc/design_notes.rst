@@ -674,3 +674,55 @@ and a step near an edge can be shorter.
 Fix: every deck that writes a waveform past 100 ns sets ``numdgt=12``
 (model decks, calib_a, calib_b, function and duty). duty and function at
 tt gave the same figures as before within 0.005 % of duty.
+
+Linearity at mux_out
+--------------------
+
+Failure: the first mux_linearity bench held a fixed schedule of select
+changes, so that several codes whose tap edges fall at different phases
+pass the tree within one period. With mismatch the range-A span moved by
+up to 13 % from sample to sample, and the schedule broke. A later version
+changed the select 0.45 ns before each tap edge, and mux_out was still at
+up to 0.49 V when the tap rose, so six range-A samples of that version do
+not count at mux_out.
+
+Cause: mux_out falls slowly after a select change, about 0.7 ns at ff, and
+the tap phases of each sample differ.
+
+Fix: each run first measures tap 0 and tap 63 in a short transient, then
+builds that sample's schedule and runs it after ``alterparam`` and
+``reset``. The select changes 0.9 ns before each tap edge, and the script
+fails a code whose mux_out is above 10 % of the supply when its tap rises.
+A run costs 800 to 1,060 CPU-s, not the 300 aimed at, so only two samples
+per range have run.
+
+Runts at a select change
+------------------------
+
+Failure: the sel_change bench counted runts, partial swings and lost or
+extra edges at every corner (tt, ss and ff), at different clock phases for
+each pair of codes.
+
+Cause: the tree switches from one tap to another at once. Unless both taps
+are at the same level when the select reaches the tree, mux_out follows
+the new tap's level mid-period.
+
+Fix: none in the circuit. The datasheet tells you to treat edge_out as
+invalid for one period after sel changes.
+
+Planted buffer fault stopped the model bench
+--------------------------------------------
+
+Failure: in the clean-clone CI run of 3dca9d5 the planted fault
+out_buffer_pmos_width was not caught. At tt and ff the model bench printed
+its figures (duty_min_pct 43.59 at tt), but at ss and ss_cold it stopped:
+"no edge_out rise at code 0 between the third clk rise and 13.5 ns".
+
+Cause: the whole-circuit run switched to code 63 2.5 ns after the third
+clk rise. With the weak output PMOS, the code-0 edge at ss came later than
+that, and a run that stops is no catch.
+
+Fix: the switch comes 4 ns after the third clk rise, still more than 2 ns
+before tap 63 carries that edge at ff. With the fault, the bench then gave
+duty_min_pct 40.03 at ss and 39.36 at ss_cold. Without it, at tt it gave
+the same figures as before (span error 0.094 % against 0.098 %).

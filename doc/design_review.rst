@@ -172,18 +172,27 @@ table.
      - INL at the tap nodes leaves out the tree paths.
      - serious
      - INL at mux_out from per-code tree delays of the same sample.
-     - Not built yet, listed in signoff/pending (``inl_at_mux_out``).
+     - ``make mux-linearity`` runs every code through the tree in one run
+       per sample, ten samples at ff in each range, outside CI. Two
+       samples per range have run (worst INL at mux_out 0.145 LSB in range
+       A and 0.232 LSB in range B), so the item stays in signoff/pending.
+       In CI the row ``tree_spread_mismatch`` holds the spread of the 64
+       tree paths over three mismatch samples at tt.
    * - R15
      - ``make sim`` ran six benches one after another.
      - minor
      - ``make sim`` runs them side by side, one run folder each.
-     - ``make sim`` runs them side by side. Its wall time has not been
-       measured yet.
+     - ``make sim`` runs them side by side. On commit 4ab1da0 it took
+       1,322 s of wall time on 8 cores, set by calib_a.
    * - R16
      - A select change can put a runt on edge_out.
      - minor
-     - The datasheet states when sel may change.
-     - Not built yet: the datasheet is listed in signoff/pending.
+     - The datasheet states that edge_out is invalid for one period after
+       sel changes, because no clock phase is free of runts for every pair
+       of codes.
+     - ``make sel-change`` changes sel at eight phases between codes far
+       apart and adjacent, outside CI, and counts runts: 2 to 7 at tt, ss
+       and ff.
    * - R17
      - Four-period trials would push CI far past its target.
      - serious

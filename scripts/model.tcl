@@ -22,7 +22,7 @@ namespace eval bench {
 
     # whole-circuit run: third clk rise and the change to code 63, in ns
     variable third_edge 11.0
-    variable switch 13.5
+    variable switch 15.0
 }
 
 proc bench::environment {name} {

@@ -39,6 +39,10 @@ chain head and one path of the tree, so the static delay of the tree
 cancels. The replica head is drawn in the chain's row and extracted with
 it.
 
+The [datasheet](doc/datasheet.rst) is the user guide: ports, operation,
+calibration and range changes, every row with its figure and source, and
+the curves.
+
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of
@@ -65,15 +69,35 @@ not built yet, are listed in signoff/pending.
 | cal_a, range A calibration error | calib_a | within 1 tap | 0 at every corner (codes 36 tt, 28 ss, 43 ff, 25 ss_cold) | extracted chain, other blocks schematic | met |
 | cal_b, range B calibration error | calib_b | within 1 tap, tt | 0 (code 48, tt) | extracted chain, other blocks schematic | met |
 | power, range A, 200 MHz, code 32 | power | at most 1.0 mW | 0.737 mW (tt) | extracted chain, other blocks schematic | met |
+| model_span_a, model against transistors, range-A span at edge_out | model | within 3 % | 0.23 % (ff) | model, and the whole circuit (extracted chain, other blocks schematic) | met |
+| model_duty_min, model_duty_max, every code, both ranges | model | 46 to 54 % | 48.48 % to 50.62 % (ss_cold) | model | met |
+| logic_bench, failures of the FSM's self-checking bench around the model | logic | 0 | 0 | model and RTL in Icarus | met |
+| logic_reset, unknown outputs after reset | logic | 0 | 0 | model and RTL in Icarus | met |
+| flow_drc, routing and DRC violations of the FSM's block | flow | 0 | 0 (15 density markers not counted, see below) | stock OpenROAD flow | met |
+| flow_setup, worst setup slack, slow and fast, 5 % derate | flow | at least 0 | 0.196 ns | stock OpenROAD flow | met |
+| flow_hold, worst hold slack, slow and fast, 5 % derate | flow | at least 0 | 0.096 ns | stock OpenROAD flow | met |
 | step_a_slow, range-A step (stretch) | linearity_a | at most 120 ps | 177.8 ps (ss) | extracted chain, other blocks schematic | stretch, missed |
 | supply_tap63, tap-63 delay change over supply (stretch) | supply | at most 12 % | 21.96 % (tt) | extracted chain, other blocks schematic | stretch, missed |
 
-INL is taken at the tap nodes; the spread of the 64 tree paths is not
-added to it yet (see signoff/pending). The mismatch rows run at ff. Ten samples at
+INL is taken at the tap nodes. At mux_out, where each code also passes
+its own tree path, two of ten fixed-seed samples at ff per range have run
+outside CI (`make mux-linearity`, commit 5a117a8): 0.145 LSB in range A
+and 0.232 LSB in range B, 0.02 to 0.03 LSB above the taps of the same
+samples (see the datasheet, and signoff/pending for the eight samples per
+range not run). In CI the row tree_spread_mismatch holds the spread of
+the 64 tree paths over three mismatch samples at tt: 44 ps at most
+against 56 ps. The mismatch rows run at ff. Ten samples at
 tt, ss and ss_cold, run once outside CI on commit 064af39 with the
 extracted chain and the other blocks' schematics, gave at most
 0.339 LSB (tt, range B), but 9 of those 60 runs found no operating point
 (design notes, Mismatch samples at tt, ss and ss_cold).
+
+The flow bench counts the router's DRC report and every marker of the
+kit's KLayout deck except its density and coverage rules. Those give 15
+markers on the FSM's block, one per layer over the whole block. They are
+written for a filled chip, and the stock flow fills no Activ or GatPoly,
+so they are listed as open in signoff/pending (`flow_density`) and the
+bench prints them as density_violations.
 
 Rows of the project's own configurations, for the design review:
 
@@ -91,6 +115,7 @@ Rows of the project's own configurations, for the design review:
 | launch_edges, runts or lost edges at mode changes | launch | 0 | 0 at every corner | schematic | met |
 | tree_select, all 64 codes through the tree alone | tree | 0 | 0 at every corner | schematic | met |
 | tree_spread, spread of the 64 tap-to-mux_out delays | tree_delay | at most 10 ps | 1.35 ps (tt) | schematic | met |
+| tree_spread_mismatch, the same over three mismatch samples | tree_delay | at most 56 ps | 44 ps (tt, sample 3) | schematic | met |
 | chain_dnl (signoff/delay_chain.toml), DNL of the drawn chain over both ranges | chain | at most 0.5 LSB | 0.006 LSB (ff) | extracted chain, other blocks schematic | met, SIGNOFF PASS with DRC, LVS and the layout fault |
 
 The chain prints its rise-minus-fall span. In the same CI run of 2fb1902
@@ -109,42 +134,43 @@ exit errors and a read margin of 2.74 ns at both.
 
 ### CPU time
 
-Every bench prints the analysis time of its ngspice runs (cpu_s). In the
-clean-clone CI run of commit 2fb1902 they added up to 23,599 CPU-s over
-both configurations and the planted faults, with the two configurations
-running side by side on 8 cores. The longest single run was calib_b at
-tt, 1,622 s.
+Every bench prints the analysis time of its ngspice runs (cpu_s); the
+model bench adds up its own ngspice runs, and the logic and flow benches
+the user and system time of their child processes. In the clean-clone CI
+run of commit 3dca9d5 the benches took 26,309 CPU-s, and the planted
+faults that finished about 1,600 more. The longest single run was calib_b
+at tt, 1,821 s.
 
 | Bench | Runs | CPU-s in all | Longest run, s |
 |---|---|---|---|
-| calib_a | 4 | 4,382 | 1,440 (ff) |
-| linearity_b | 22 | 3,344 | 204 (ss_cold, 1.08 V) |
-| function | 4 | 3,206 | 933 (ff) |
-| linearity_a | 22 | 2,830 | 261 (ss_cold, 1.08 V) |
-| duty | 4 | 2,334 | 780 (ff) |
-| calib_b | 1 | 1,622 | 1,622 (tt) |
-| chain (signoff/delay_chain.toml) | 4 | 1,520 | 402 (ss) |
-| tree | 4 | 898 | 323 (ss_cold) |
-| swap_tree_taps (planted fault, tree bench) | 4 | 855 | 297 (ss_cold) |
-| tree_delay | 4 | 823 | 236 (ff) |
-| chain_ratio | 8 | 689 | 115 (ff, 1.32 V) |
-| bias | 4 | 344 | 90 (ff) |
-| power | 1 | 337 | 337 (tt) |
-| launch | 4 | 281 | 73 (tt) |
-| supply | 1 | 135 | 135 (tt) |
+| calib_a | 4 | 4,804 | 1,554 (ff) |
+| model | 4 | 3,744 | 1,088 (ss_cold) |
+| linearity_b | 22 | 3,145 | 185 (ss_cold, 1.08 V) |
+| function | 4 | 3,089 | 887 (ff) |
+| linearity_a | 22 | 2,581 | 236 (ss_cold, 1.08 V) |
+| duty | 4 | 2,205 | 778 (ff) |
+| calib_b | 1 | 1,821 | 1,821 (tt) |
+| chain (signoff/delay_chain.toml) | 4 | 1,492 | 407 (ss_cold) |
+| out_buffer_pmos_width (planted fault, model bench) | 4 | 1,303 in the two that finished | 659 (tt) |
+| tree_delay, with three mismatch samples | 7 | 1,272 | 196 (ff) |
+| chain_ratio | 8 | 632 | 98 (ff, 1.32 V) |
+| power | 1 | 388 | 388 (tt) |
+| swap_tree_taps (planted fault, tree bench) | 4 | 319 | 164 (ss_cold) |
+| bias | 4 | 301 | 77 (tt) |
+| tree | 4 | 285 | 152 (ss_cold) |
+| launch | 4 | 275 | 72 (ff) |
+| supply | 1 | 191 | 191 (tt) |
+| flow | 1 | 83 | 83 |
+| logic, and the planted fault cal_start_restart | 2 | 2 | 1 |
 
-The whole of `.ci/run` took 3,584 s (60 minutes) on 8 cores, against the
-aim of 35 minutes; `signoff run` of signoff/todtap.toml took 3,546 s of
-it and that of signoff/delay_chain.toml about 7 minutes. The cause is the
-critical path and the total: signoff started calib_b 1,610 s into its run,
-after the benches whose rows come before it, and it ran 1,626 s; the
-planted fault's four tree runs started only after the last bench and took
-300 s more. The 23,599 CPU-s alone need 49 minutes on 8 cores at best.
-The earlier run of commit 4f9cd55 took 3,223 s with 19,727 CPU-s. The
-circuits are the same; since then the supply bench measures its figure
-(135 CPU-s), the planted fault ran its tree bench at four corners where it
-had run two (855 against 381 CPU-s), and most benches took longer for the
-same runs (chain 1,520 against 1,055 CPU-s); why was not looked into. `make sim` runs its
+That run took 3,958 s (66 minutes) on 8 cores, against the aim of 30
+minutes. The model bench runs its block simulations side by side, so it
+can use more than one core. Its CPU time was 630 to 1,090 s per corner,
+and the planted fault reruns it at every corner. The tree's timing
+transients now run only in their own bench, tree_timing, which no row
+uses, so ``signoff run`` leaves it out (159 CPU-s at tt with `signoff sim`).
+At about 28,000 CPU-s the run cannot end under 58 minutes on 8 cores, so
+the aim needs less simulation, not a better order. `make sim` runs its
 seven benches at tt side by side; on commit 4ab1da0, with nothing else
 running on the 8 cores, it took 1,322 s of wall time, set by calib_a
 (1,301 CPU-s).
@@ -185,10 +211,16 @@ leave it within one line span (at most 13 ns in range A).
 | `make crossings` | runs each block's shortest bench at the crossed corners, outside CI |
 | `make mismatch` | runs ten mismatch samples of the linearity benches at every corner, outside CI |
 | `make calib-duty` | runs range-A calibration at ss_cold with a 45% and a 55% clock, outside CI |
+| `make mux-linearity` | runs INL and DNL at mux_out, ten mismatch samples at ff in each range, outside CI |
+| `make sel-change` | counts runts on edge_out when sel changes at eight clock phases, at tt, ss and ff, outside CI |
+| `make power-b` | runs the power bench in range B at 100 MHz, outside CI |
+| `make jitter` | estimates the jitter of tap 63 from .noise, outside CI |
+| `make plots PLOT_LABEL="..."` | draws the datasheet's curves into doc/ from a finished sign-off run (needs gnuplot) |
 
 The project needs `signoff`, the sign-off tool installed on the machine,
-with ngspice 45, Icarus Verilog 13, Tcl 8.6 with tcllib, and the IHP
-SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from
+with ngspice 45, Icarus Verilog 13, Tcl 8.6 with tcllib, Magic, Yosys,
+KLayout, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`
+(default /opt/orfs/flow), and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that what failed is on the
 pending list in signoff/pending.
 
