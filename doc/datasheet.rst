@@ -72,7 +72,7 @@ keeps the clock's duty within the duty rows below at every code.
 A step is one end-point LSB: the delay of tap 63 minus that of tap 0,
 divided by 63. The step depends on process, supply and temperature, which
 is why the macro reports taps per period. To place an edge at a fraction f
-of the period, use the code f × taps, rounded, after a calibration at the
+of the period, use about f × taps, rounded, after a calibration at the
 present range and conditions.
 
 Select changes
@@ -132,9 +132,10 @@ again. The first edge on edge_out after cal_busy falls is a normal one.
 While cal_busy is high, sel is not used and edge_out carries the trials'
 edges, so it must not clock your timer. A cal_start while cal_busy is high
 is ignored. rst_n during a calibration returns the FSM to idle, with
-cal_mode low and taps cleared to 0. The launch block returns to passing clk only while clk and its
-launch rail are low, so it launches no runt, and edges already in the line
-leave it within one line span (at most 13 ns in range A).
+cal_mode low and taps cleared to 0. The launch block returns to passing
+clk only while clk and its launch rail are low, so it launches no runt,
+and edges already in the line leave it within one line span (at most
+13 ns in range A). From then on edge_out follows sel.
 
 If the whole line is shorter than one period, the search finds every tap
 early and returns 63. A code of 63 therefore means that the line spans at
@@ -157,7 +158,10 @@ The launch divider clears itself over the first two periods after power-up,
 so edge_out is valid from the third rising clk edge. rst_n clears the FSM
 at once (taps 0, cal_busy and cal_mode low, sel_tree equal to sel). The FSM
 leaves reset on the second rising clk edge after rst_n rises, and a
-cal_start sampled on any later rising edge starts a calibration.
+cal_start sampled on any later rising edge starts a calibration. rst_n
+does not gate edge_out: outside calibration sel reaches the tree at once,
+and the function bench, with reset released at 0.7 ns and the first clock
+edge at 4 ns, lost no edge at any corner.
 
 Specification rows
 ------------------
