@@ -355,9 +355,12 @@ The linearity rows are held at the tap nodes. At mux_out each code
 also passes its own tree path, whose mismatch adds to INL. The
 mux_linearity benches (``make mux-linearity``, outside CI) run every code
 through the tree in one run per mismatch sample, so each code's tree delay
-comes from the same sample as its tap time. Two of the ten fixed-seed
-samples at ff have run in each range, on commit 5a117a8 (extracted chain,
-other blocks schematic). The other eight per range have not run.
+comes from the same sample as its tap time. Samples 1 and 2 of each
+range ran on commit 5a117a8, and samples 8 to 10 of range B on commit
+3dca9d5 (extracted chain, other blocks schematic, ten fixed-seed samples
+at ff asked for). The other runs of that second make, started beside a CI
+run, hit the 30-minute time-out, so samples 3 to 10 of range A and 3 to 7
+of range B have not run.
 
 .. list-table::
    :header-rows: 1
@@ -382,8 +385,21 @@ other blocks schematic). The other eight per range have not run.
      - 0.148, 0.067
      - 0.164, 0.102
      - 27.6
+   * - B, 8
+     - 0.330, 0.083
+     - 0.415, 0.133
+     - 29.5
+   * - B, 9
+     - 0.318, 0.097
+     - 0.383, 0.136
+     - 30.1
+   * - B, 10
+     - 0.359, 0.063
+     - 0.375, 0.098
+     - 23.4
 
-The tree adds 0.02 to 0.03 LSB of INL in these samples. In CI the
+The tree adds 0.02 to 0.09 LSB of INL in these samples, and the worst,
+0.415 LSB, is well within the 1.5 LSB of the INL rows. In CI the
 row tree_spread_mismatch holds the spread of the 64 tree paths with
 mismatch (three samples at tt) to 56 ps, half of the shortest range-A
 step.

@@ -173,9 +173,9 @@ table.
      - serious
      - INL at mux_out from per-code tree delays of the same sample.
      - ``make mux-linearity`` runs every code through the tree in one run
-       per sample, ten samples at ff in each range, outside CI. Two
-       samples per range have run (worst INL at mux_out 0.145 LSB in range
-       A and 0.232 LSB in range B), so the item stays in signoff/pending.
+       per sample, ten samples at ff in each range, outside CI. Five of
+       the twenty have run (worst INL at mux_out 0.145 LSB in range A and
+       0.415 LSB in range B), so the item stays in signoff/pending.
        In CI the row ``tree_spread_mismatch`` holds the spread of the 64
        tree paths over three mismatch samples at tt.
    * - R15

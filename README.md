@@ -46,8 +46,13 @@ the curves.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of
-commit 2fb1902 on 2026-12-23 (`signoff run` of signoff/todtap.toml and
-signoff/delay_chain.toml side by side). The delay chain with its replica
+commit 3dca9d5 on 2026-12-24 (`signoff run` of signoff/todtap.toml and
+signoff/delay_chain.toml side by side). Every row was met in that run,
+but its planted fault out_buffer_pmos_width was not caught, because the
+model bench stopped at ss and ss_cold (design notes, Planted buffer fault
+stopped the model bench); the clean-clone run of the mended commit is
+recorded below under CPU time. The figures of the rows that 2fb1902
+already had are the same as in its CI run to the fourth digit. The delay chain with its replica
 head is simulated from its drawn layout: a capacitance-only extraction made
 by Magic with the parallel fingers of each device merged. Every other
 block is its hand-written schematic. Each bench runs at every corner (tt;
@@ -80,11 +85,12 @@ not built yet, are listed in signoff/pending.
 | supply_tap63, tap-63 delay change over supply (stretch) | supply | at most 12 % | 21.96 % (tt) | extracted chain, other blocks schematic | stretch, missed |
 
 INL is taken at the tap nodes. At mux_out, where each code also passes
-its own tree path, two of ten fixed-seed samples at ff per range have run
-outside CI (`make mux-linearity`, commit 5a117a8): 0.145 LSB in range A
-and 0.232 LSB in range B, 0.02 to 0.03 LSB above the taps of the same
-samples (see the datasheet, and signoff/pending for the eight samples per
-range not run). In CI the row tree_spread_mismatch holds the spread of
+its own tree path, five of the twenty fixed-seed samples at ff have run
+outside CI (`make mux-linearity`, samples 1 and 2 of each range on commit
+5a117a8, samples 8 to 10 of range B on 3dca9d5): at most 0.145 LSB in
+range A and 0.415 LSB in range B, 0.02 to 0.09 LSB above the taps of the
+same samples (see the datasheet, and signoff/pending for the samples not
+run). In CI the row tree_spread_mismatch holds the spread of
 the 64 tree paths over three mismatch samples at tt: 44 ps at most
 against 56 ps. The mismatch rows run at ff. Ten samples at
 tt, ss and ss_cold, run once outside CI on commit 064af39 with the
@@ -118,7 +124,7 @@ Rows of the project's own configurations, for the design review:
 | tree_spread_mismatch, the same over three mismatch samples | tree_delay | at most 56 ps | 44 ps (tt, sample 3) | schematic | met |
 | chain_dnl (signoff/delay_chain.toml), DNL of the drawn chain over both ranges | chain | at most 0.5 LSB | 0.006 LSB (ff) | extracted chain, other blocks schematic | met, SIGNOFF PASS with DRC, LVS and the layout fault |
 
-The chain prints its rise-minus-fall span. In the same CI run of 2fb1902
+The chain prints its rise-minus-fall span. In the CI run of 2fb1902
 (extracted chain) its magnitude was at most 103 ps in range A and 105 ps
 in range B without mismatch (ss_cold, 1.08 V), and 181 ps in range B on
 mismatch sample 2 at ff, under 0.5% of duty at code 63. After a range
