@@ -291,7 +291,9 @@ Taps per period
 
 taps is the last tap whose delay from tap 0 is at most one period, 5 ns in
 range A and 10 ns in range B. The model bench computes it at every corner
-from the block runs, and the calibration benches (range A at every corner,
+from the block runs (extracted chain, other blocks schematic), in the
+clean-clone CI run of commit 3dca9d5, and the calibration benches of that
+run (range A at every corner,
 range B at tt) return the same codes with the whole circuit and the FSM.
 
 .. list-table::
@@ -336,7 +338,8 @@ Jitter
 
 An estimate from ngspice's small-signal noise analysis gives
 15.1 ps rms of jitter at tap 63 in range A at tt (``make jitter``, run
-outside CI on commit 010341b, schematic bias and the chain's devices).
+outside CI on commit 010341b, schematic bias and the chain's extracted
+layout).
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so this is an estimate, not a simulated jitter. The bias rails
 give 15.0 ps of it: their noise, averaged over the line's flight time, is
@@ -475,7 +478,9 @@ lengths and periods, and a reset test from an unknown state. The stock
 OpenROAD flow of the kit takes the FSM to a routed block at the slow and
 fast Liberty corners with a 5 % derate.
 
-In the flow bench the FSM synthesises to 125 cells, 28 of them
+In the flow bench of the clean-clone CI run of commit 3dca9d5, and in
+its run of the same script with ``signoff sim`` on commit 5a117a8, the
+FSM synthesises to 125 cells, 28 of them
 flip-flops, on a 126.72 by 126.72 um block at 36 % utilisation. The
 worst setup path is the half-cycle path from the falling-edge cal_mode
 register to the sel_tree[5] output at the slow corner. The slacks are

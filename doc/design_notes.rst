@@ -726,3 +726,31 @@ Fix: the switch comes 4 ns after the third clk rise, still more than 2 ns
 before tap 63 carries that edge at ff. With the fault, the bench then gave
 duty_min_pct 40.03 at ss and 39.36 at ss_cold. Without it, at tt it gave
 the same figures as before (span error 0.094 % against 0.098 %).
+
+Model bench over its CPU budget
+-------------------------------
+
+Failure: the model bench took 630 to 1,090 CPU-s per corner in the
+clean-clone CI run of 3dca9d5, against 600 set for it, and its planted
+fault runs it again at every corner.
+
+Cause: the two tree runs step all 64 codes (140 to 250 CPU-s each), and
+the whole-circuit run must reach the third clk edge, because edge_out is
+valid only from then (150 to 240 CPU-s). Shorter tree windows saved
+little, since the cost is the number of steps.
+
+Fix: none yet. The block runs go side by side in one bench, so its wall
+time is set by the longest of them.
+
+Density markers on the FSM's block
+----------------------------------
+
+Failure: the kit's KLayout deck gave 15 markers on the routed FSM, one
+per layer over the whole block, all density or coverage rules.
+
+Cause: those rules hold for a filled chip. The stock flow fills no Activ
+or GatPoly, and its metal fill cleared only the two TopMetal markers.
+
+Fix: none in the block. flow.violations counts the router's report and
+every other rule, the bench prints the density markers apart, and they
+stand in signoff/pending as flow_density.

@@ -100,13 +100,7 @@ proc tree_delays {name} {
     lassign [wave::read_text $name] path text
     wave::note "reading $path"
     set delays [dict create]
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
+    foreach {line_number fields} [wave::records $text] {
         if {[llength $fields] != 2} {
             wave::fail "$path: line $line_number has [llength $fields] fields, expected 'code delay_seconds'"
         }

@@ -203,13 +203,7 @@ proc model::read_table {name} {
     variable codes
     lassign [wave::read_text $name] path text
     set table {}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
+    foreach {line_number fields} [wave::records $text] {
         if {[llength $fields] != 5} {
             wave::fail "$path: line $line_number has [llength $fields] fields, expected 5"
         }

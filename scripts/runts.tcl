@@ -40,18 +40,9 @@ proc code_at {wave level time} {
 # Find swings that leave a rail band and return to it
 # Returns the time each such swing leaves its band.
 proc partial_swings {times values low high} {
-    lassign [wave::crossings $times $values $low] low_rises low_falls
-    lassign [wave::crossings $times $values $high] high_rises high_falls
-    set events {}
-    foreach {kind list} [list low_rise $low_rises low_fall $low_falls \
-            high_rise $high_rises high_fall $high_falls] {
-        foreach time $list {
-            lappend events [list $time $kind]
-        }
-    }
     set result {}
     set left {}
-    foreach event [lsort -real -index 0 $events] {
+    foreach event [wave::band_events $times $values $low $high] {
         lassign $event time kind
         switch $kind {
             low_rise - high_fall {

@@ -327,10 +327,9 @@ proc wave::falls {times values level} {
 }
 
 # Find the full transitions between two levels
-# A rise runs from the last upward crossing of low to the next upward crossing
-# of high, a fall from high down to low. A swing that turns back before the
-# far level is not a transition. Returns {rise|fall start stop} triples.
-proc wave::transitions {times values low high} {
+# Crossings of a low and a high level in time order, each {time kind} with
+# kind low_rise, low_fall, high_rise or high_fall
+proc wave::band_events {times values low high} {
     lassign [crossings $times $values $low] low_rises low_falls
     lassign [crossings $times $values $high] high_rises high_falls
     set events {}
@@ -340,11 +339,33 @@ proc wave::transitions {times values low high} {
             lappend events [list $time $kind]
         }
     }
+    return [lsort -real -index 0 $events]
+}
+
+# Split a text into records of whitespace-separated fields, skipping blank
+# lines. Returns {line_number fields} pairs.
+proc wave::records {text} {
+    set records {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {[string trim $line] ne ""} {
+            lappend records $line_number [regexp -all -inline {\S+} $line]
+        }
+    }
+    return $records
+}
+
+# A rise runs from the last upward crossing of low to the next upward crossing
+# of high, a fall from high down to low. A swing that turns back before the
+# far level is not a transition. Returns {rise|fall start stop} triples.
+proc wave::transitions {times values low high} {
+    set events [band_events $times $values $low $high]
 
     set result {}
     set rise_start {}
     set fall_start {}
-    foreach event [lsort -real -index 0 $events] {
+    foreach event $events {
         lassign $event time kind
         switch $kind {
             low_rise {
