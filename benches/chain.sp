@@ -57,43 +57,78 @@ cload edge_out 0 30f
 xshn sharp mux_out 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xshp sharp mux_out vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 
+* supply for the stop levels
+.csparam supply={vdd}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7)
+set taps = ( v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7)
 + v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15)
 + v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23)
 + v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30) v(tap31)
 + v(tap32) v(tap33) v(tap34) v(tap35) v(tap36) v(tap37) v(tap38) v(tap39)
 + v(tap40) v(tap41) v(tap42) v(tap43) v(tap44) v(tap45) v(tap46) v(tap47)
 + v(tap48) v(tap49) v(tap50) v(tap51) v(tap52) v(tap53) v(tap54) v(tap55)
-+ v(tap56) v(tap57) v(tap58) v(tap59) v(tap60) v(tap61) v(tap62) v(tap63)
-tran 10p 27n
-wrdata taps_b.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6)
-+ v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14)
-+ v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22)
-+ v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30)
-+ v(tap31) v(tap32) v(tap33) v(tap34) v(tap35) v(tap36) v(tap37) v(tap38)
-+ v(tap39) v(tap40) v(tap41) v(tap42) v(tap43) v(tap44) v(tap45) v(tap46)
-+ v(tap47) v(tap48) v(tap49) v(tap50) v(tap51) v(tap52) v(tap53) v(tap54)
-+ v(tap55) v(tap56) v(tap57) v(tap58) v(tap59) v(tap60) v(tap61) v(tap62)
-+ v(tap63)
++ v(tap56) v(tap57) v(tap58) v(tap59) v(tap60) v(tap61) v(tap62) v(tap63) )
+save $taps
+
+* The 20 ps print step also caps the time step. Against 10 ps it moved DNL
+* by under 0.005 LSB (design notes, CPU time cut of the benches).
+
+* Pause at every edge of tap 63 and end each run at its second rise, the
+* last edge that the script reads, so that the fast corners stop early. The
+* stop times only bound the slowest corner. A run that reached its stop time
+* must not be resumed, because resume would start it again.
+* The first pause can print a stale message of the operating point, such as
+* "Too many iterations without convergence", and the run goes on.
+let high = 0.9*supply
+let low = 0.1*supply
+stop when v(tap63) > $&high
+tran 20p 27n
+let edge = 1
+while edge < 3
+  let last = time[length(time)-1]
+  if last > 26.9e-9
+    break
+  end
+  delete all
+  if edge = 1
+    stop when v(tap63) < $&low
+  else
+    stop when v(tap63) > $&high
+  end
+  resume
+  let edge = edge + 1
+end
+wrdata taps_b.txt $taps
 
 * range A; print this analysis time before reset clears it
+* delete all also removed the saves, so they are given again.
 alterparam range_level=0
 rusage all
 reset
-tran 10p 23n
-wrdata taps_a.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6)
-+ v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14)
-+ v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22)
-+ v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30)
-+ v(tap31) v(tap32) v(tap33) v(tap34) v(tap35) v(tap36) v(tap37) v(tap38)
-+ v(tap39) v(tap40) v(tap41) v(tap42) v(tap43) v(tap44) v(tap45) v(tap46)
-+ v(tap47) v(tap48) v(tap49) v(tap50) v(tap51) v(tap52) v(tap53) v(tap54)
-+ v(tap55) v(tap56) v(tap57) v(tap58) v(tap59) v(tap60) v(tap61) v(tap62)
-+ v(tap63)
+delete all
+save $taps
+stop when v(tap63) > $&high
+tran 20p 23n
+let edge = 1
+while edge < 3
+  let last = time[length(time)-1]
+  if last > 22.9e-9
+    break
+  end
+  delete all
+  if edge = 1
+    stop when v(tap63) < $&low
+  else
+    stop when v(tap63) > $&high
+  end
+  resume
+  let edge = edge + 1
+end
+wrdata taps_a.txt $taps
 rusage all
 .endc
 .end

@@ -98,7 +98,28 @@ save v(vdd) v(a_tap0) v(a_tap16) v(b_tap0) v(b_tap16) v(on_tap0) v(on_tap16)
 op
 let vop = v(vdd)
 set vsupply = $&vop
-tran 10p 11n
+
+* The 20 ps print step also caps the time step. Against 10 ps it moved the
+* span ratio by 0.005 (design notes, CPU time cut of the benches).
+
+* Pause when tap 16 of range B rises and end the run once it has fallen, the
+* last edge measured, because range B is the slowest of the three chains.
+* The stop time only bounds the slowest corner. A run that reached it must
+* not be resumed, because resume would start it again.
+* The first pause can print a stale message of the operating point, such as
+* "Too many iterations without convergence", and the run goes on.
+let level = 0.9*$vsupply
+set high = $&level
+let level = 0.1*$vsupply
+set low = $&level
+stop when v(b_tap16) > $high
+tran 20p 11n
+let last = time[length(time)-1]
+if last < 10.9e-9
+  delete all
+  stop when v(b_tap16) < $low
+  resume
+end
 
 let half = 0.5*$vsupply
 let failed = 0

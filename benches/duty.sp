@@ -48,7 +48,8 @@ set numdgt=12
 set wr_singlescale
 set wr_vecnames
 save v(edge_out) v(xdut.mux_out)
-tran 20p 70n
+* The run ends just after 68 ns, where the duty script's last window closes.
+tran 20p 68.5n
 wrdata duty.txt v(edge_out) v(xdut.mux_out)
 rusage all
 .endc

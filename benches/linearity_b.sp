@@ -51,6 +51,9 @@ cload edge_out 0 30f
 xshn sharp mux_out 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xshp sharp mux_out vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 
+* supply for the stop levels
+.csparam supply={vdd}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -63,7 +66,36 @@ save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7)
 + v(tap40) v(tap41) v(tap42) v(tap43) v(tap44) v(tap45) v(tap46) v(tap47) 
 + v(tap48) v(tap49) v(tap50) v(tap51) v(tap52) v(tap53) v(tap54) v(tap55) 
 + v(tap56) v(tap57) v(tap58) v(tap59) v(tap60) v(tap61) v(tap62) v(tap63)
-tran 10p 37n
+
+* The 20 ps print step also caps the time step. Against 10 ps it lengthens
+* the span by about 0.4% (design notes, CPU time cut of the benches).
+
+* Pause at every edge of tap 63 and end the run at its second fall, the
+* last edge that the script reads, so that the fast corners stop early. The
+* stop time bounds the slowest mismatch samples at ss_cold, whose range-B
+* span reaches 21.5 ns. A run that reached it must not be
+* resumed, because resume would start it again.
+* The first pause can print a stale message of the operating point, such as
+* "Too many iterations without convergence", and the run goes on.
+let high = 0.9*supply
+let low = 0.1*supply
+stop when v(tap63) > $&high
+tran 20p 45n
+let edge = 1
+while edge < 4
+  let last = time[length(time)-1]
+  if last > 44.9e-9
+    break
+  end
+  delete all
+  if edge = 2
+    stop when v(tap63) > $&high
+  else
+    stop when v(tap63) < $&low
+  end
+  resume
+  let edge = edge + 1
+end
 wrdata taps_b.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) 
 + v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) 
 + v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) 

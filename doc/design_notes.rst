@@ -754,3 +754,502 @@ or GatPoly, and its metal fill cleared only the two TopMetal markers.
 Fix: none in the block. flow.violations counts the router's report and
 every other rule, the bench prints the density markers apart, and they
 stand in signoff/pending as flow_density.
+
+CPU time cut of the benches
+---------------------------
+
+The plain ngspice benches other than the model, calibration and mux benches
+were shortened with the levers of the CI budget: runs that end at the last
+measured edge, a larger time step where the print step held it under
+20 ps, and fewer saved nodes. Every record below was made with ``signoff
+sim`` on the extracted chain, one run at a time per command, for example::
+
+   signoff sim signoff/todtap.toml linearity_a --corner ss --at vdd=1.08 --samples 0 -j 1 --out FOLDER
+
+The before runs used the decks of commit 63f2f83 from a copy of the tree,
+and no circuit changed between them and the after runs. A change is kept
+when every figure with a row moved by less than a tenth of its margin in
+the last CI run (README, results), so the tenths are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row, CI figure
+     - Tenth of the margin
+   * - linearity_a.span_ns
+     - span_a_max, 12.38 ns against 13 ns
+     - 62 ps
+   * - linearity_a.step_ps
+     - step_a_slow (stretch, missed), 177.8 ps against 120 ps
+     - 5.8 ps
+   * - linearity_a.dnl_max_lsb, inl_max_lsb
+     - dnl_a 0.005, inl_a 0.31 LSB
+     - 0.0495, 0.119 LSB
+   * - linearity_b.span_ns
+     - span_b, 11.23 ns against 10.4 ns
+     - 83 ps
+   * - linearity_b.dnl_max_lsb, inl_max_lsb
+     - dnl_b 0.004, inl_b 0.36 LSB
+     - 0.0496, 0.114 LSB
+   * - chain.dnl_max_lsb
+     - chain_dnl, 0.006 LSB
+     - 0.0494 LSB
+   * - chain_ratio.span_ratio
+     - span_ratio, 1.370 against 1.2
+     - 0.017
+   * - duty.c0_pct, c32_pct, c63_pct
+     - duty_c63, 48.2 % against 46 %
+     - 0.22 %
+   * - launch.ref_offset_ps, edge_errors
+     - launch_offset -1.72 ps, launch_edges 0
+     - 0.33 ps, none
+   * - supply.tap63_change_pct
+     - supply_tap63 (stretch, missed), 21.96 % against 12 %
+     - 1.0 %
+   * - tree_delay.delay_rise_spread_ps
+     - tree_spread, 1.35 ps against 10 ps
+     - 0.87 ps
+
+The other figures (worst codes, rise-minus-fall spans, steps of range B
+and of the short chains) have no row and are listed for the record. The
+machine was shared while the records were made, so cpu_s of the same run
+varied by up to 10 % (chain at ss_cold gave 197.7 s and 199.0 s for
+identical runs).
+
+**linearity_a.** Each run now pauses at every edge of tap 63 and ends at
+its second fall, the last edge that the script reads, and the print step
+is 15 ps. The window cut alone gave identical waveforms up to the stop. A
+20 ps step lengthened the span at ss and 1.08 V by 68.3 ps, over the
+tenth of span_a_max, and was dropped. Records at ss_cold and 1.08 V (the
+tightest margin), ss and tt at 1.08 V (where the step acts most) and ff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - cpu_s
+     - span_ns
+     - step_ps
+     - dnl_max_lsb (code)
+     - inl_max_lsb (code)
+     - rise_fall_span_ps
+     - Result
+   * - ss_cold, 1.08 V, before
+     - 137.9
+     - 12.3821
+     - 196.541
+     - 0.00122 (59)
+     - 0.01539 (39)
+     - 102.85
+     -
+   * - ss_cold, 1.08 V, window cut
+     - 127.5
+     - 12.3821
+     - 196.541
+     - 0.00122 (59)
+     - 0.01539 (39)
+     - 102.85
+     - identical
+   * - ss_cold, 1.08 V, window and 15 ps
+     - 115.2
+     - 12.4049
+     - 196.903
+     - 0.00333 (8)
+     - 0.01398 (42)
+     - 100.47
+     - kept, span +22.8 ps
+   * - ss_cold, 1.08 V, window and 20 ps
+     - 101.4
+     - 12.4323
+     - 197.338
+     - 0.00443 (9)
+     - 0.01780 (40)
+     - 95.86
+     - not taken, span +50.2 ps
+   * - ss, 1.08 V, before
+     - 81.1
+     - 11.2013
+     - 177.799
+     - 0.00098 (59)
+     - 0.01256 (36)
+     - 37.94
+     -
+   * - ss, 1.08 V, window and 15 ps
+     - 59.9
+     - 11.2323
+     - 178.291
+     - 0.00164 (10)
+     - 0.01353 (37)
+     - 36.85
+     - kept, span +31.0 ps
+   * - ss, 1.08 V, window and 20 ps
+     - 41.3
+     - 11.2696
+     - 178.883
+     - 0.00433 (11)
+     - 0.01591 (38)
+     - 35.06
+     - dropped, span +68.3 ps
+   * - tt, 1.08 V, before
+     - 81.9
+     - 9.84617
+     - 156.288
+     - 0.00182 (11)
+     - 0.01873 (32)
+     - 45.60
+     -
+   * - tt, 1.08 V, window and 15 ps
+     - 61.2
+     - 9.87409
+     - 156.732
+     - 0.00618 (12)
+     - 0.02163 (32)
+     - 43.09
+     - kept, span +27.9 ps
+   * - tt, 1.08 V, window and 20 ps
+     - 53.4
+     - 9.90577
+     - 157.234
+     - 0.00789 (11)
+     - 0.02908 (30)
+     - 41.39
+     - not taken, span +59.6 ps
+   * - ff, 1.32 V, before
+     - 88.5
+     - 7.15098
+     - 113.508
+     - 0.00518 (19)
+     - 0.03722 (36)
+     - -9.05
+     -
+   * - ff, 1.32 V, window cut
+     - 77.5
+     - 7.15098
+     - 113.508
+     - 0.00518 (19)
+     - 0.03722 (36)
+     - -9.05
+     - identical
+   * - ff, 1.32 V, window and 15 ps
+     - 73.1
+     - 7.17281
+     - 113.854
+     - 0.00981 (18)
+     - 0.05140 (36)
+     - -11.47
+     - kept, span +21.8 ps
+   * - ff, ten mismatch samples and both supply ends, before
+     - 1,127.7 in 13 runs
+     - 6.2478 to 8.6264
+     - 99.17 to 136.93
+     - 0.0629 at most
+     - 0.3098 (sample 8)
+     - -43.98 to 38.37
+     -
+   * - ff, the same 13 runs, window and 15 ps
+     - 912.4 in 13 runs
+     - 6.2640 to 8.6518
+     - 99.43 to 137.33
+     - 0.0626 at most
+     - 0.3175 (sample 8)
+     - -48.63 to 35.62
+     - kept, INL +0.0077 LSB
+
+**linearity_b.** The same window cut as linearity_a, and a print step of
+20 ps. The largest span change, +48.1 ps, is at ff and 1.32 V, where the
+margin of span_b lies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - cpu_s
+     - span_ns
+     - step_ps
+     - dnl_max_lsb (code)
+     - inl_max_lsb (code)
+     - rise_fall_span_ps
+     - Result
+   * - ff, 1.32 V, before
+     - 139.5
+     - 11.2337
+     - 178.312
+     - 0.00433 (3)
+     - 0.04946 (36)
+     - -64.39
+     -
+   * - ff, 1.32 V, window cut
+     - 110.2
+     - 11.2337
+     - 178.312
+     - 0.00433 (3)
+     - 0.04946 (36)
+     - -64.39
+     - identical
+   * - ff, 1.32 V, window and 20 ps
+     - 84.2
+     - 11.2818
+     - 179.076
+     - 0.00843 (3)
+     - 0.05598 (37)
+     - -65.41
+     - kept, span +48.1 ps
+   * - ss_cold, 1.08 V, before
+     - 147.6
+     - 18.3853
+     - 291.829
+     - 0.00289 (54)
+     - 0.05285 (30)
+     - 105.20
+     -
+   * - ss_cold, 1.08 V, window and 20 ps
+     - 93.1
+     - 18.3996
+     - 292.056
+     - 0.00473 (13)
+     - 0.05334 (31)
+     - 98.56
+     - kept, span +14.3 ps
+   * - ss, 1.08 V, before
+     - 124.2
+     - 15.3802
+     - 244.131
+     - 0.00180 (19)
+     - 0.02682 (39)
+     - -16.96
+     -
+   * - ss, 1.08 V, window and 20 ps
+     - 79.7
+     - 15.4216
+     - 244.788
+     - 0.00404 (16)
+     - 0.02647 (37)
+     - -18.51
+     - kept, span +41.4 ps
+   * - tt, 1.08 V, before
+     - 111.4
+     - 14.2476
+     - 226.152
+     - 0.00180 (1)
+     - 0.03160 (37)
+     - -3.27
+     -
+   * - tt, 1.08 V, window and 20 ps
+     - 72.4
+     - 14.2818
+     - 226.695
+     - 0.00333 (49)
+     - 0.03212 (38)
+     - -3.76
+     - kept, span +34.2 ps
+   * - ff, ten mismatch samples and both supply ends, before
+     - 1,464.1 in 13 runs
+     - 10.4856 to 13.0628
+     - 166.44 to 207.35
+     - 0.1042 at most
+     - 0.3632 (sample 8)
+     - -180.56 to 62.98
+     -
+   * - ff, the same 13 runs, window and 20 ps
+     - 1,150.2 in 13 runs
+     - 10.5296 to 13.1093
+     - 167.14 to 208.08
+     - 0.0993 at most
+     - 0.3751 (sample 8)
+     - -188.51 to 59.71
+     - kept, INL +0.0119 LSB
+
+At ss_cold and 1.08 V tap 63 of range B falls for the second time at
+35.56 ns, so the 37 ns bound cut nothing there. Mismatch samples at
+ss_cold span up to 21.5 ns in range B and fall after 37 ns, so the bound
+was then raised to 45 ns. Runs that end at the second fall do not reach it,
+so the figures above hold.
+
+**chain (signoff/delay_chain.toml).** Each range now ends at the second
+rise of tap 63, the last edge that the script reads without a fall span,
+and the print step is 20 ps. Only chain_dnl is a row. The window cut
+saved 18 % at ff and nothing at ss_cold, where the bounds of 27 and 23 ns
+are close to the slowest line:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - cpu_s
+     - dnl_max_lsb (code, range)
+     - span_ns, other_span_ns
+     - step_ps
+     - inl_max_lsb (code, range)
+     - span_ratio
+     - Result
+   * - ff, before
+     - 180.2
+     - 0.00602 (56, B)
+     - 7.15229, 11.2032
+     - 113.528
+     - 0.0975 (36, B)
+     - 0.638417
+     -
+   * - ff, window cut
+     - 147.3
+     - 0.00602 (56, B)
+     - 7.15229, 11.2032
+     - 113.528
+     - 0.0975 (36, B)
+     - 0.638417
+     - identical
+   * - ff, window and 20 ps
+     - 139.7
+     - 0.01023 (18, A)
+     - 7.17737, 11.2544
+     - 113.927
+     - 0.1092 (37, B)
+     - 0.637738
+     - kept, DNL +0.0042 LSB
+   * - ss_cold, before
+     - 197.7
+     - 0.00409 (63, B)
+     - 12.3822, 18.3625
+     - 196.542
+     - 0.0499 (43, B)
+     - 0.674317
+     -
+   * - ss_cold, window cut
+     - 199.0
+     - 0.00409 (63, B)
+     - 12.3822, 18.3625
+     - 196.542
+     - 0.0499 (43, B)
+     - 0.674317
+     - identical
+   * - ss_cold, window and 20 ps
+     - 145.1
+     - 0.00612 (8, A)
+     - 12.4335, 18.3771
+     - 197.358
+     - 0.0493 (44, B)
+     - 0.67658
+     - kept, DNL +0.0020 LSB
+
+**chain_ratio.** The run ends once tap 16 of range B, the slowest of the
+three chains, has fallen, and the print step is 20 ps. The record is at
+ss and 1.08 V, where span_ratio is smallest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - cpu_s
+     - span_ratio
+     - step_a_ps, step_b_ps, step_on_ps
+     - rise_fall_step_a_ps, rise_fall_step_b_ps
+     - Result
+   * - ss, 1.08 V, before
+     - 80.3
+     - 1.36957
+     - 165.400, 226.527, 123.732
+     - -0.240, 1.074
+     -
+   * - ss, 1.08 V, window cut
+     - 57.1
+     - 1.36957
+     - 165.400, 226.527, 123.732
+     - -0.240, 1.074
+     - identical
+   * - ss, 1.08 V, window and 20 ps
+     - 33.5
+     - 1.36441
+     - 166.477, 227.143, 125.543
+     - -0.292, 1.048
+     - kept, ratio -0.0052
+   * - ff, 1.32 V, before
+     - 96.8
+     - 1.55644
+     - 104.130, 162.072, 51.518
+     - 0.791, 2.239
+     -
+   * - ff, 1.32 V, window and 20 ps
+     - 76.6
+     - 1.55691
+     - 104.098, 162.071, 51.491
+     - 0.738, 2.252
+     - kept, ratio +0.0005
+
+The crossed corners of ``make crossings`` run this deck too, so their
+chain_ratio figures move by the same amount.
+
+**duty.** The run ends at 68.5 ns in place of 70 ns, just after the last
+window of the duty script (code 63, 50 to 68 ns). Record at ss_cold, where
+c63_pct is nearest its limit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - cpu_s
+     - c0_pct
+     - c32_pct
+     - c63_pct
+     - mux_out_10_90_ps
+     - Result
+   * - ss_cold, before
+     - 412.3
+     - 50.2814
+     - 49.2719
+     - 48.2491
+     - 941.54
+     -
+   * - ss_cold, ends at 68.5 ns
+     - 387.6
+     - 50.2814
+     - 49.2719
+     - 48.2491
+     - 941.54
+     - kept, identical
+
+**Dropped tries.** None of these decks changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and run
+     - cpu_s
+     - Figures before
+     - Figures after
+     - Result
+   * - launch, ss_cold, maximum step 20 ps in place of 10 ps
+     - 66.2 to 48.0
+     - ref_offset_ps -1.72, edge_errors 0, duty_skew_ps 1.324
+     - ref_offset_ps -2.32, edge_errors 0, duty_skew_ps 1.120
+     - dropped, offset moved 0.60 ps
+   * - supply, tt, run ended at the third rise of tap 63
+     - 140.2 to 144.9
+     - tap63_low_ns 10.5892, tap63_high_ns 8.49375, tap63_change_pct 21.9614
+     - the same
+     - dropped, see below
+   * - tree_delay, tt, only vdd, mux_out and the taps saved
+     - 184.5 to 187.5
+     - delay_rise_spread_ps 1.35, delay_fall_spread_ps 0.856, delay_rise_min_ps 673.15, delay_rise_max_ps 674.5, tap_edge_rise_ps 284.925, tap_edge_fall_ps 235.916
+     - the same
+     - dropped, no gain
+
+At 1.08 V the supply bench's first clock edge does not reach tap 63,
+because the launch divider clears its power-up state first (see Supply
+bench lost its edge), so tap 63 rose twice and the count never reached
+three. That run went on to its 30 ns bound, and only the 1.32 V run ended
+early. A count of edges cannot tell which edge the measure reads, so the
+bench keeps its fixed window.
+
+The function bench was not changed in these tries. Its print step is
+already 20 ps, and with its codes rising from 0 to 63 the select may only
+change once every edge of a burst has passed the next code's tap, so the
+gaps could not shrink. It was later reordered (see Function bench windows). bias, tree and launch have print steps
+of 200 ps, a DC sweep and 2 ps with a 10 ps maximum. The bias figure
+takes the end of each segment as its final value, so its window is not a
+pure cut.
+
+Across a whole CI run the savings, taken as the measured share of each
+bench's CPU-s in the clean-clone run of 3dca9d5, are about 520 CPU-s in
+linearity_a (20 %), 850 in linearity_b (27 %), 370 in chain (25 %), 250
+in chain_ratio (40 %) and 45 in duty (2 %), about 2,000 CPU-s in all.
