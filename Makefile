@@ -13,7 +13,7 @@ BUILD := build
 SIGNOFF_JOBS ?=
 COSIM := $(BUILD)/cosim
 
-.PHONY: all sim mismatch calib-duty crossings mux-linearity sel-change power-b jitter plots test test-scripts test-fsm test-cosim signoff layout-png clean
+.PHONY: all sim mismatch calib-duty crossings mux-linearity sel-change tree-timing power-b jitter plots test test-scripts test-fsm test-cosim signoff layout-png clean
 
 all: $(BUILD)/todtap_cal.vvp $(BUILD)/delay_chain.gds $(BUILD)/delay_chain.extracted.spice
 
@@ -40,11 +40,12 @@ sim: all $(BUILD)/delay_chain.gds
 	echo; echo "make sim wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$failed
 
-# Ten fixed-seed mismatch samples of each linearity bench at every corner,
-# once outside CI; the table is in build/mismatch/spec/table.md
+# Ten fixed-seed mismatch samples of each linearity bench at tt, ss and
+# ss_cold, once outside CI (CI runs ff); the table is in
+# build/mismatch/spec/table.md
 mismatch: all
-	signoff sim signoff/todtap.toml linearity_a linearity_b \
-		--corner tt,ss,ff,ss_cold --samples 10 --out $(BUILD)/mismatch $(SIGNOFF_JOBS) \
+	signoff sim datasheet/mismatch.toml linearity_a linearity_b \
+		--corner tt,ss,ss_cold --samples 10 --out $(BUILD)/mismatch $(SIGNOFF_JOBS) \
 		> $(BUILD)/mismatch.log 2>&1; status=$$?; cat $(BUILD)/mismatch.log; exit $$status
 
 # Delay chain layout in Magic, from the kit's device generators
@@ -108,6 +109,13 @@ sel-change: all
 	signoff sim datasheet/datasheet.toml sel_change --corner tt,ss,ff \
 		--out $(DATASHEET)/sel_change $(SIGNOFF_JOBS) \
 		> $(DATASHEET)/sel_change.log 2>&1; status=$$?; cat $(DATASHEET)/sel_change.log; exit $$status
+
+# Tree timing at codes 0, 21, 42 and 63, the tree alone
+tree-timing: all
+	@mkdir -p $(DATASHEET)
+	signoff sim datasheet/datasheet.toml tree_timing --corner tt,ss,ff \
+		--out $(DATASHEET)/tree_timing $(SIGNOFF_JOBS) \
+		> $(DATASHEET)/tree_timing.log 2>&1; status=$$?; cat $(DATASHEET)/tree_timing.log; exit $$status
 
 # Power in range B at 100 MHz
 power-b: all
