@@ -5,8 +5,11 @@ The plan was reviewed before design work by reviewers who had no part in
 it and were given only the specification, its limits and the plan. They
 worked concrete cases through the plan by reading and hand calculation and
 reported only faults they could show with a failing case. A second review of
-the plan added the cases T1 and T2. The table gives each finding, its fix
-and the test or run that covers it in this project.
+the plan added the cases T1 and T2. A review of the revised plan for CI
+time, the drawn tree and the four-channel version added R23 to R27. The
+table gives each finding, its fix and the test or run that covers it in
+this project. A finding whose part is not built yet stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -240,3 +243,58 @@ table.
        commit 0e92691 with the duty parameter added): code 25
        of ideal 25, 0 exit errors, read_margin 2.737 ns at 45% and
        2.736 ns at 55%.
+   * - R23
+     - The CPU budget was a share, not a sum of measured runs. The single
+       channel was held to 15,000 CPU-s, while the calibration windows are
+       fixed by the FSM (calib_b alone took 1,821 s) and the planned levers
+       leave about 22,000.
+     - serious
+     - The budget is rebuilt from the measured runs: 22,000 CPU-s for the
+       single channel, 1,500 for the drawn tree and 8,000 for the
+       four-channel version, with no cap on one run. A 2-core machine
+       cannot land CI.
+     - ``.ci/run`` prints the CPU time of every tool it starts, and the
+       README's CPU table, from the clean-clone run, lists each bench's
+       runs and CPU-s, the planted faults, a Total and the wall time.
+   * - R24
+     - The function bench cannot also carry the duty rows. Its two-cycle
+       bursts give two rises of edge_out per code where the duty script
+       needs three, and with a running clock its delays wrap modulo the
+       period, because the line spans more than one period.
+     - serious
+     - The duty rows stay on the duty bench and the power row on the power
+       bench.
+     - The locked rows duty_c0, duty_c32, duty_c63 and power, each on its
+       own bench.
+   * - R25
+     - The replica path was planned at the left end of the row, 325 um of
+       wire from ref_tap, which adds 33 to 65 fF to the replica head's
+       output and calibrates 1 to 4 taps high.
+     - serious
+     - The reference buffer sits under ref_tap with a tap's drop, the
+       replica path is drawn at the right end with the tree's segment
+       lengths, and the tree block draws the same stub on every inner
+       node.
+     - Not built yet: the rows for the replica offset (10 ps) and the
+       calibration's path offset (40 ps) with the extracted tree come
+       with the tree's layout.
+   * - R26
+     - The crosstalk bench put its resistance between the bias and each
+       channel, where the current-mode bias makes it harmless, so it would
+       read no crosstalk.
+     - minor
+     - The supply source sits at the macro's pins, vdd and vss are modelled
+       along the planned floorplan, and the bench prints the victim's
+       supply change.
+     - Not built yet: the crosstalk bench of the four-channel version, with
+       a run at twice the rail resistance whose shift must grow.
+   * - R27
+     - The supply row's lever had the wrong sign. The line is faster at
+       high supply, so a starve current that grows with vdd makes the
+       change larger and shortens range B at ff.
+     - minor
+     - The lever is a larger starved share of the step or a current that
+       falls as vdd rises.
+     - Not built yet: a 10-cell trial at tt at both supply ends with and
+       without the share, recorded in the design notes with the supply
+       row's attempts.
