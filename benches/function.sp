@@ -1,8 +1,11 @@
 todtap main function, range A
 
-* Bursts of two clock cycles, one burst per code, 24 ns apart. The clock
-* idles low between bursts for longer than the slowest line, so each output
-* edge belongs to its own burst. The code changes 2 ns before each burst.
+* Bursts of two clock cycles, one burst per code, codes falling from 63 to
+* 0. The clock idles low after each burst until its last edge has left the
+* selected tap at the slowest corner, so each output edge belongs to its own
+* burst. Every edge still in the line is then past the next, lower code's
+* tap and cannot reach edge_out again. The code changes 2 ns before each
+* burst, while every tap is low.
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -10,17 +13,17 @@ vss vss 0 0
 iref 0 iref_pin 20u
 rref iref_pin 0 1meg
 
-* clock bursts at 4, 28, 52 and 76 ns
+* clock bursts at 4, 30, 52 and 70 ns
 vclk clk_src 0 pwl(0 0
 + 4n 0 4.1n {vdd} 6.5n {vdd} 6.6n 0 9n 0 9.1n {vdd} 11.5n {vdd} 11.6n 0
-+ 28n 0 28.1n {vdd} 30.5n {vdd} 30.6n 0 33n 0 33.1n {vdd} 35.5n {vdd} 35.6n 0
++ 30n 0 30.1n {vdd} 32.5n {vdd} 32.6n 0 35n 0 35.1n {vdd} 37.5n {vdd} 37.6n 0
 + 52n 0 52.1n {vdd} 54.5n {vdd} 54.6n 0 57n 0 57.1n {vdd} 59.5n {vdd} 59.6n 0
-+ 76n 0 76.1n {vdd} 78.5n {vdd} 78.6n 0 81n 0 81.1n {vdd} 83.5n {vdd} 83.6n 0)
++ 70n 0 70.1n {vdd} 72.5n {vdd} 72.6n 0 75n 0 75.1n {vdd} 77.5n {vdd} 77.6n 0)
 xclk clk clk_src vdd 0 sg13g2_buf_4
 
-* codes 0, 21, 42 and 63: bits 0, 2 and 4 follow one source, bits 1, 3 and 5 the other
-vsel_even even_src 0 pwl(0 0 26n 0 26.1n {vdd} 50n {vdd} 50.1n 0 74n 0 74.1n {vdd})
-vsel_odd odd_src 0 pwl(0 0 50n 0 50.1n {vdd})
+* codes 63, 42, 21 and 0: bits 0, 2 and 4 follow one source, bits 1, 3 and 5 the other
+vsel_even even_src 0 pwl(0 {vdd} 28n {vdd} 28.1n 0 50n 0 50.1n {vdd} 68n {vdd} 68.1n 0)
+vsel_odd odd_src 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
 xsel0 sel0 even_src vdd 0 sg13g2_buf_4
 xsel1 sel1 odd_src vdd 0 sg13g2_buf_4
 xsel2 sel2 even_src vdd 0 sg13g2_buf_4
@@ -52,7 +55,7 @@ set numdgt=12
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(edge_out)
-tran 20p 100n
+tran 20p 81.5n
 wrdata function.txt v(clk) v(edge_out)
 rusage all
 .endc

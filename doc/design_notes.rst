@@ -739,8 +739,47 @@ the whole-circuit run must reach the third clk edge, because edge_out is
 valid only from then (150 to 240 CPU-s). Shorter tree windows saved
 little, since the cost is the number of steps.
 
-Fix: none yet. The block runs go side by side in one bench, so its wall
-time is set by the longest of them.
+Fix: the tree runs hold ten codes, not 64. Code 0 and the six codes with
+a single select bit set give each level's delay on both sides, and a
+code's tree delay is code 0's plus what each of its set bits adds. Codes
+42, 63 and 21 are run as checks and must lie within 5 ps of their sums on
+both edges, or the bench fails. A check code takes the first window,
+because the first tap edge after the operating point comes 0.4 ps early
+and in code 0 that offset would enter every sum six times. Before and
+after at tt, with ``signoff sim`` of the model bench on the same circuit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 64 codes
+     - 10 codes
+     - Tenth of the margin
+   * - span_a_error_pct
+     - 0.0939
+     - 0.0915
+     - 0.277 (0.23 % against 3 %)
+   * - duty_min_pct
+     - 49.610
+     - 49.610
+     - 0.248 (48.48 % against 46 %)
+   * - duty_max_pct
+     - 50.339
+     - 50.339
+     - 0.338 (50.62 % against 54 %)
+   * - taps_a, taps_b
+     - 36, 48
+     - 36, 48
+     -
+   * - cpu_s
+     - 673.6
+     - 328.2
+     -
+
+The codes run lay within 0.97 ps of their sums at tt and 0.38 ps at
+ss_cold. At ss_cold the bench took 443.9 CPU-s (1,088 in the CI run of
+3dca9d5) and gave 48.476 and 50.618 % of duty, as before to the second
+decimal.
 
 Density markers on the FSM's block
 ----------------------------------
@@ -1253,3 +1292,68 @@ Across a whole CI run the savings, taken as the measured share of each
 bench's CPU-s in the clean-clone run of 3dca9d5, are about 520 CPU-s in
 linearity_a (20 %), 850 in linearity_b (27 %), 370 in chain (25 %), 250
 in chain_ratio (40 %) and 45 in duty (2 %), about 2,000 CPU-s in all.
+
+Function bench windows
+----------------------
+
+Failure: the function bench ran 100 ns at every corner, with its four
+codes rising from 0 to 63 and bursts 24 ns apart, although only the
+code-63 burst needs the whole line to empty.
+
+Cause: with rising codes the select may change only once every edge of a
+burst has passed the next code's tap, so each gap was set by a longer line
+than its own code's.
+
+Fix: the codes now fall from 63 to 0. When a burst's last edge has left
+the selected tap, every edge still in the line is past the next, lower
+code's tap, so each window needs only its own code's delay. The windows
+are 63 from 2 to 28 ns, 42 from 28 to 50 ns, 21 from 50 to 68 ns and 0
+from 68 to 81.5 ns, and the run ends at 81.5 ns. At ss_cold, where the
+line is slowest, the last edge of each burst leaves 1.5 to 1.9 ns before
+its window closes. Before and after, with ``signoff sim`` of the function
+bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - errors
+     - delay_c0_ns
+     - delay_c21_ns
+     - delay_c42_ns
+     - delay_c63_ns
+     - cpu_s
+   * - ff, before
+     - 0
+     - 0.9719
+     - 3.3593
+     - 5.7410
+     - 8.1188
+     - 737.8
+   * - ff, after
+     - 0
+     - 0.9726
+     - 3.3607
+     - 5.7387
+     - 8.1084
+     - 692.3
+   * - ss_cold, before
+     - 0
+     - 2.3147
+     - 6.4484
+     - 10.579
+     - 14.704
+     - 597.9
+   * - ss_cold, after
+     - 0
+     - 2.3149
+     - 6.4496
+     - 10.577
+     - 14.694
+     - 508.2
+
+Only errors has a row, with no margin to spare, and it stayed at 0. The
+code-63 delay is now taken on the first clk edge, 10 ps sooner at ff than
+on the fourth burst. A first try with windows of 13, 16, 22 and 26 ns
+counted 2 errors at ss_cold, because the last fall of code 21 came 90 ps
+after its window closed, and the windows were then widened.
