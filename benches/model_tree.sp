@@ -6,9 +6,9 @@ todtap model, tree and output buffer delays
 .include $ROOT/circuits/out_buffer.sp
 .include $STDCELL
 
-* Every code has a window of its own. The select counts up at the start of
-* each window, and all 64 taps rise after the select has settled and fall
-* after a short flat top.
+* Every code run has a window of its own. The select moves to the next code
+* at the start of each window, and all 64 taps rise after the select has
+* settled and fall after a short flat top.
 .param window=$WINDOW lead=$LEAD tap_delay=$TAP_DELAY tap_width=$TAP_WIDTH
 + tap_rise=$TAP_RISE tap_fall=$TAP_FALL
 
@@ -148,18 +148,18 @@ cs62 tap62 0 5f
 rs63 tap_src tap63 1k
 cs63 tap63 0 5f
 
-* select counter through kit buffers
-vq0 q0 0 pulse(0 {vdd} {lead+window} 100p 100p {window-100p} {2*window})
+* select through kit buffers, one code a window
+vq0 q0 0 pwl($SELECT0)
 xbq0 sel0 q0 vdd 0 sg13g2_buf_4
-vq1 q1 0 pulse(0 {vdd} {lead+2*window} 100p 100p {2*window-100p} {4*window})
+vq1 q1 0 pwl($SELECT1)
 xbq1 sel1 q1 vdd 0 sg13g2_buf_4
-vq2 q2 0 pulse(0 {vdd} {lead+4*window} 100p 100p {4*window-100p} {8*window})
+vq2 q2 0 pwl($SELECT2)
 xbq2 sel2 q2 vdd 0 sg13g2_buf_4
-vq3 q3 0 pulse(0 {vdd} {lead+8*window} 100p 100p {8*window-100p} {16*window})
+vq3 q3 0 pwl($SELECT3)
 xbq3 sel3 q3 vdd 0 sg13g2_buf_4
-vq4 q4 0 pulse(0 {vdd} {lead+16*window} 100p 100p {16*window-100p} {32*window})
+vq4 q4 0 pwl($SELECT4)
 xbq4 sel4 q4 vdd 0 sg13g2_buf_4
-vq5 q5 0 pulse(0 {vdd} {lead+32*window} 100p 100p {32*window-100p} {64*window})
+vq5 q5 0 pwl($SELECT5)
 xbq5 sel5 q5 vdd 0 sg13g2_buf_4
 
 xtree tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12

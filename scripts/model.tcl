@@ -158,12 +158,17 @@ proc bench::main {arguments} {
         set rise [expr {1.25e-3 * $rise}]
         set fall [expr {1.25e-3 * $fall}]
         set window($range) [format %.4f [expr {$rise + $fall + $stretch * ($tap_delay + $tap_width + $settle)}]]
-        write_deck model_tree.sp tree_$range [concat $common [list \
-                \$WINDOW $window($range)n \$LEAD ${lead}n \
+        set fields [list \$WINDOW $window($range)n \$LEAD ${lead}n]
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend fields \$SELECT$bit [model::select_points $model::tree_codes $bit \
+                    $lead $window($range) $vdd]
+        }
+        write_deck model_tree.sp tree_$range [concat $common $fields [list \
                 \$TAP_DELAY [format %.4fn [expr {$stretch * $tap_delay}]] \
                 \$TAP_WIDTH [format %.4fn [expr {$stretch * $tap_width}]] \
                 \$TAP_RISE [format %.4fn $rise] \$TAP_FALL [format %.4fn $fall] \
-                \$STOP [format %.4fn [expr {$lead + 64 * $window($range) + 0.1}]] \$OUTPUT tree_$range.txt]]
+                \$STOP [format %.4fn [expr {$lead + [llength $model::tree_codes] * $window($range) + 0.1}]] \
+                \$OUTPUT tree_$range.txt]]
     }
     set arrival [expr {[lindex [dict get $chain(a) launch] 0] + [lindex [dict get $chain(a) tap 63] 0]}]
     set stop [format %.2f [expr {$third_edge + $arrival / 1000 + 1.5 * $stretch}]]
@@ -186,10 +191,13 @@ proc bench::main {arguments} {
     set table {}
     foreach range {a b} {
         set tree [model::tree_delays [wave::load tree_$range.txt] $vdd \
-                [expr {$lead * 1e-9}] [expr {$window($range) * 1e-9}]]
+                [expr {$lead * 1e-9}] [expr {$window($range) * 1e-9}] $model::tree_codes]
+        set tree [model::tree_all_codes $tree]
+        set check($range) [dict get $tree check_ps]
         wave::note "model: range $range tree edges [format {%.1f %.1f} {*}[dict get $tree tap_edge]] ps,\
                 tree 0 [format {%.1f %.1f} {*}[dict get $tree tree 0]] ps,\
-                buffer [format {%.1f %.1f} {*}[dict get $tree buffer]] ps"
+                buffer [format {%.1f %.1f} {*}[dict get $tree buffer]] ps,\
+                codes run against the sum of their levels within [format %.3f $check($range)] ps"
         set table [dict merge $table [model::records $range $chain($range) $tree]]
     }
     model::write_table model_table.txt $table
@@ -231,6 +239,7 @@ proc bench::main {arguments} {
             span_a_model_ns $model_span \
             span_a_transistors_ns $transistor_span \
             taps_a [model::taps_per_period $table a [expr {[dict get $period a] * 1000.0}]] \
+            tree_sum_error_ps [expr {max($check(a), $check(b))}] \
             taps_b [model::taps_per_period $table b [expr {[dict get $period b] * 1000.0}]] \
             cpu_s [cpu_seconds {chain_a chain_b tree_a tree_b whole}]]
 }

@@ -100,19 +100,50 @@ proc model::chain_delays {wave vdd} {
     return $result
 }
 
+# Codes of the tree run, one window each
+# Code 0 and the six codes with one select bit set give every level on both
+# sides, and 42, 63 and 21 check the sum below. A check code takes the first
+# window, because the first edge after the operating point comes 0.4 ps
+# early at tt, and in code 0 that offset would enter every sum six times.
+# The select's own settling moves a window's delay by about 0.2 ps, so a sum
+# of six levels can be 1 ps off at tt. The check allows 5 ps, half the tree
+# spread row, which a level that adds more than its own share still breaks.
+namespace eval model {
+    variable tree_codes {42 0 1 2 4 8 16 32 63 21}
+    variable tree_check_ps 5.0
+}
+
+# Select level of one bit in every window, as PWL points in ns
+# The select moves at the start of each window with a 100 ps ramp.
+proc model::select_points {codes bit lead window high} {
+    set level [expr {([lindex $codes 0] >> $bit) & 1}]
+    set points [list 0 [format %g [expr {$level * $high}]]]
+    for {set i 1} {$i < [llength $codes]} {incr i} {
+        set next [expr {([lindex $codes $i] >> $bit) & 1}]
+        if {$next != $level} {
+            set start [expr {$lead + $i * $window}]
+            lappend points [format %.4fn $start] [format %g [expr {$level * $high}]] \
+                    [format %.4fn [expr {$start + 0.1}]] [format %g [expr {$next * $high}]]
+            set level $next
+        }
+    }
+    return [join $points " "]
+}
+
 # Tree and output buffer delays of one tree run
-# Code K owns the window from lead + K * window for one window. In it, tap K
-# rises and falls, and mux_out and edge_out follow. Returns a dict with tree
-# {K {rise fall}} and buffer {rise fall}, the mean over the codes, in ps, and
-# tap_edge {rise fall}, the 10 to 90% times of tap 0 in ps.
-proc model::tree_delays {wave vdd lead window} {
-    variable codes
+# Window I, from lead + I * window, holds code I of codes. In it, every tap
+# rises and falls, and mux_out and edge_out follow the selected one. Returns
+# a dict with tree {K {rise fall}} for each code run and buffer {rise fall},
+# the mean over the windows, in ps, and tap_edge {rise fall}, the 10 to 90%
+# times of the first window's tap in ps.
+proc model::tree_delays {wave vdd lead window codes} {
     set path [dict get $wave path]
     set level [expr {$vdd / 2}]
     set times [dict get $wave times]
-    if {[lindex $times end] < $lead + $codes * $window - 1e-12} {
+    set count [llength $codes]
+    if {[lindex $times end] < $lead + $count * $window - 1e-12} {
         wave::fail "$path: ends at [wave::ns [lindex $times end]],\
-                before the window of code [expr {$codes - 1}] closes"
+                before the window of code [lindex $codes end] closes"
     }
     lassign [wave::crossings $times [wave::signal $wave mux_out] $level] mux_rises mux_falls
     lassign [wave::crossings $times [wave::signal $wave edge_out] $level] out_rises out_falls
@@ -120,8 +151,12 @@ proc model::tree_delays {wave vdd lead window} {
     set result {}
     set buffer_rise 0.0
     set buffer_fall 0.0
-    for {set k 0} {$k < $codes} {incr k} {
-        set start [expr {$lead + $k * $window}]
+    for {set i 0} {$i < $count} {incr i} {
+        set k [lindex $codes $i]
+        if {[dict exists $result tree $k]} {
+            wave::fail "$path: code $k runs twice"
+        }
+        set start [expr {$lead + $i * $window}]
         set stop [expr {$start + $window}]
         lassign [wave::crossings $times [wave::signal $wave tap$k] $level] tap_rises tap_falls
         set tap_rise [next_time $tap_rises $start $stop]
@@ -148,12 +183,64 @@ proc model::tree_delays {wave vdd lead window} {
         dict set result tree $k [list $rise $fall]
         set buffer_rise [expr {$buffer_rise + [ps [expr {$out_rise - $mux_rise}]]}]
         set buffer_fall [expr {$buffer_fall + [ps [expr {$out_fall - $mux_fall}]]}]
-        if {$k == 0} {
-            dict set result tap_edge [edge_times $wave tap0 $vdd $tap_rise $tap_fall]
+        if {$i == 0} {
+            dict set result tap_edge [edge_times $wave tap$k $vdd $tap_rise $tap_fall]
         }
     }
-    dict set result buffer [list [expr {$buffer_rise / $codes}] [expr {$buffer_fall / $codes}]]
+    dict set result buffer [list [expr {$buffer_rise / $count}] [expr {$buffer_fall / $count}]]
     return $result
+}
+
+# Tree delay of every code from the codes run
+# A path's delay is code 0's plus, for each select bit set, what setting
+# that bit alone adds, because each level's mux passes its own side's edge
+# to the next level. Codes run keep their own delays. Each code run beyond
+# the basis must lie within tree_check_ps of its sum, on both edges.
+# Returns the tree dict with all 64 codes and check_ps, the largest
+# difference seen.
+proc model::tree_all_codes {tree} {
+    variable codes
+    variable tree_check_ps
+    set measured [dict get $tree tree]
+    set bits [expr {int(round(log($codes) / log(2)))}]
+    set basis [list 0]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend basis [expr {1 << $bit}]
+    }
+    foreach k $basis {
+        if {![dict exists $measured $k]} {
+            wave::fail "tree run: code $k not run, cannot build the other codes"
+        }
+    }
+    set worst 0.0
+    for {set k 0} {$k < $codes} {incr k} {
+        set sum [dict get $measured 0]
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            if {($k >> $bit) & 1} {
+                set sum [lmap total $sum single [dict get $measured [expr {1 << $bit}]] zero [dict get $measured 0] {
+                    expr {$total + $single - $zero}
+                }]
+            }
+        }
+        if {[dict exists $measured $k]} {
+            foreach edge {rise fall} own [dict get $measured $k] built $sum {
+                set difference [expr {abs($own - $built)}]
+                if {$difference > $worst} {
+                    set worst $difference
+                }
+                if {$difference > $tree_check_ps} {
+                    wave::fail "tree run: code $k $edge delay [format %.2f $own] ps is\
+                            [format %.2f $difference] ps from the sum of its levels\
+                            ([format %.2f $built] ps), more than $tree_check_ps ps"
+                }
+            }
+            dict set tree tree $k [dict get $measured $k]
+        } else {
+            dict set tree tree $k $sum
+        }
+    }
+    dict set tree check_ps $worst
+    return $tree
 }
 
 # Table records of one range from its chain and tree delays

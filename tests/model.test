@@ -46,23 +46,25 @@ proc chain_file {name {drop {}} {short {}}} {
     return [write_wave $name 14e-9 $signals]
 }
 
-# Tree run with 64 windows of 2.5 ns after a 1 ns lead
+# Tree run with one window of 2.5 ns a code after a 1 ns lead
 # Every tap rises 0.4 ns into each window and falls 1 ns later. mux_out
-# follows tap K by 600 + K ps rising and 650 - K ps falling, and edge_out
-# follows mux_out by 200 ps rising and 230 ps falling. A window in cut has
-# no mux_out fall.
-proc tree_file {name {cut {}} {stop 162e-9}} {
+# follows tap K by 600 + K ps rising and 650 - K ps falling, plus extra ps
+# on both edges for the codes in the dict odd, and edge_out follows mux_out
+# by 200 ps rising and 230 ps falling. A code in cut has no mux_out fall.
+proc tree_file {name {codes {0 1 2 4 8 16 32 63 21 42}} {cut {}} {stop 27e-9} {odd {}}} {
     set lead 1e-9
     set window 2.5e-9
     set taps {}
     set mux {}
     set out {}
-    for {set k 0} {$k < 64} {incr k} {
-        set rise [expr {$lead + $k * $window + 0.4e-9}]
+    foreach k $codes {
+        set i [llength $taps]
+        set rise [expr {$lead + $i * $window + 0.4e-9}]
         set fall [expr {$rise + 1e-9}]
         lappend taps [list $rise $fall]
-        set mux_rise [expr {$rise + (600 + $k) * 1e-12}]
-        set mux_fall [expr {$k in $cut ? "" : $fall + (650 - $k) * 1e-12}]
+        set extra [expr {[dict exists $odd $k] ? [dict get $odd $k] : 0}]
+        set mux_rise [expr {$rise + (600 + $k + $extra) * 1e-12}]
+        set mux_fall [expr {$k in $cut ? "" : $fall + (650 - $k + $extra) * 1e-12}]
         lappend mux [list $mux_rise $mux_fall]
         lappend out [list [expr {$mux_rise + 200e-12}] \
                 [expr {$mux_fall eq "" ? "" : $mux_fall + 230e-12}]]
@@ -190,26 +192,86 @@ test model-1.6 {chain: the level follows the supply} -setup {
 } -match glob -result {error: *chain.txt: clk never rises through 1.3 V}
 
 # Tree delays
-test model-2.1 {tree: per-code rise and fall, mean buffer delays} -setup {
+set codes {0 1 2 4 8 16 32 63 21 42}
+test model-2.1 {tree: rise and fall of each code run, mean buffer delays} -setup {
     tree_file tree.txt
 } -body {
-    set tree [model::tree_delays [wave::load [in_scratch tree.txt]] 1.2 1e-9 2.5e-9]
-    list [round_list [dict get $tree tree 0]] [round_list [dict get $tree tree 40]] \
-            [round_list [dict get $tree tree 63]] [round_list [dict get $tree buffer]] \
-            [round_list [dict get $tree tap_edge]]
-} -result {{600.000 650.000} {640.000 610.000} {663.000 587.000} {200.000 230.000} {16.000 16.000}}
+    set tree [model::tree_delays [wave::load [in_scratch tree.txt]] 1.2 1e-9 2.5e-9 $codes]
+    list [lsort -integer [dict keys [dict get $tree tree]]] [round_list [dict get $tree tree 0]] \
+            [round_list [dict get $tree tree 21]] [round_list [dict get $tree tree 63]] \
+            [round_list [dict get $tree buffer]] [round_list [dict get $tree tap_edge]]
+} -result {{0 1 2 4 8 16 21 32 42 63} {600.000 650.000} {621.000 629.000} {663.000 587.000} {200.000 230.000} {16.000 16.000}}
 
 test model-2.2 {tree: a window without a mux_out fall fails} -setup {
-    tree_file tree_cut.txt 10
+    tree_file tree_cut.txt $codes 8
 } -body {
-    fails {model::tree_delays [wave::load [in_scratch tree_cut.txt]] 1.2 1e-9 2.5e-9}
-} -match glob -result {error: *tree_cut.txt: no mux_out fall in order in the window of code 10}
+    fails {model::tree_delays [wave::load [in_scratch tree_cut.txt]] 1.2 1e-9 2.5e-9 $codes}
+} -match glob -result {error: *tree_cut.txt: no mux_out fall in order in the window of code 8}
 
 test model-2.3 {tree: a run that ends early fails} -setup {
-    tree_file tree_early.txt {} 150e-9
+    tree_file tree_early.txt $codes {} 24e-9
 } -body {
-    fails {model::tree_delays [wave::load [in_scratch tree_early.txt]] 1.2 1e-9 2.5e-9}
-} -match glob -result {error: *tree_early.txt: ends at 150 ns, before the window of code 63 closes}
+    fails {model::tree_delays [wave::load [in_scratch tree_early.txt]] 1.2 1e-9 2.5e-9 $codes}
+} -match glob -result {error: *tree_early.txt: ends at 24 ns, before the window of code 42 closes}
+
+test model-2.4 {tree: windows read in the order of the codes} -setup {
+    tree_file tree_order.txt {0 2 1 8 4 32 16 63 42 21}
+} -body {
+    set tree [model::tree_delays [wave::load [in_scratch tree_order.txt]] 1.2 1e-9 2.5e-9 \
+            {0 2 1 8 4 32 16 63 42 21}]
+    list [round_list [dict get $tree tree 1]] [round_list [dict get $tree tree 2]] \
+            [round_list [dict get $tree tree 42]]
+} -result {{601.000 649.000} {602.000 648.000} {642.000 608.000}}
+
+test model-2.5 {tree: a code run twice fails} -setup {
+    tree_file tree_twice.txt {0 1 1}
+} -body {
+    fails {model::tree_delays [wave::load [in_scratch tree_twice.txt]] 1.2 1e-9 2.5e-9 {0 1 1}}
+} -match glob -result {error: *tree_twice.txt: code 1 runs twice}
+
+test model-2.6 {tree: every code as the sum of its levels} -setup {
+    tree_file tree.txt
+} -body {
+    set tree [model::tree_all_codes [model::tree_delays [wave::load [in_scratch tree.txt]] \
+            1.2 1e-9 2.5e-9 $codes]]
+    list [dict size [dict get $tree tree]] [round_list [dict get $tree tree 5]] \
+            [round_list [dict get $tree tree 62]] [round_list [dict get $tree check_ps]]
+} -result {64 {605.000 645.000} {662.000 588.000} 0.000}
+
+test model-2.7 {tree: a level that adds nothing on one edge is kept apart} -body {
+    set measured [dict create 0 {600 650} 1 {610 650} 2 {600 630} 4 {600 650} \
+            8 {600 650} 16 {600 650} 32 {600 650}]
+    set tree [model::tree_all_codes [dict create tree $measured]]
+    list [dict get $tree tree 3] [dict get $tree tree 1] [dict get $tree tree 63]
+} -result {{610 630} {610 650} {610 630}}
+
+test model-2.8 {tree: a check code off its sum fails, either way} -setup {
+    tree_file tree_late.txt $codes {} 27e-9 {63 5.5}
+    tree_file tree_soon.txt $codes {} 27e-9 {21 -5.5}
+} -body {
+    list [fails {model::tree_all_codes [model::tree_delays [wave::load [in_scratch tree_late.txt]] \
+            1.2 1e-9 2.5e-9 $codes]}] \
+            [fails {model::tree_all_codes [model::tree_delays [wave::load [in_scratch tree_soon.txt]] \
+            1.2 1e-9 2.5e-9 $codes]}]
+} -match glob -result {{error: tree run: code 63 rise delay 668.50 ps is 5.50 ps from the sum of its levels (663.00 ps)*} {error: tree run: code 21 rise delay 615.50 ps is 5.50 ps from *}}
+
+test model-2.9 {tree: a check code within its bound passes with its own delay} -setup {
+    tree_file tree_near.txt $codes {} 27e-9 {63 4.5}
+} -body {
+    set tree [model::tree_all_codes [model::tree_delays [wave::load [in_scratch tree_near.txt]] \
+            1.2 1e-9 2.5e-9 $codes]]
+    list [round_list [dict get $tree tree 63]] [round_list [dict get $tree check_ps]]
+} -result {{667.500 591.500} 4.500}
+
+test model-2.10 {tree: a missing level fails} -body {
+    fails {model::tree_all_codes [dict create tree [dict create 0 {600 650} 1 {601 649} 2 {602 648} \
+            4 {604 646} 8 {608 642} 32 {632 618}]]}
+} -result {error: tree run: code 16 not run, cannot build the other codes}
+
+test model-2.11 {tree: select levels at the start of each window} -body {
+    list [model::select_points {0 1 2 3} 0 1.0 2.5 1.2] [model::select_points {0 1 2 3} 1 1.0 2.5 1.2] \
+            [model::select_points {1 0} 0 1.0 2.0 1.2]
+} -result {{0 0 3.5000n 0 3.6000n 1.2 6.0000n 1.2 6.1000n 0 8.5000n 0 8.6000n 1.2} {0 0 6.0000n 0 6.1000n 1.2} {0 1.2 3.0000n 1.2 3.1000n 0}}
 
 # Table
 test model-3.1 {table: written and read back} -body {
