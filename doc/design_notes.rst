@@ -583,53 +583,88 @@ the extraction before CI was started again.
 Mismatch samples at tt, ss and ss_cold
 --------------------------------------
 
-``signoff sim`` of linearity_a and linearity_b with ten fixed-seed samples
-at tt, ss and ss_cold (the same command as ``make mismatch`` without ff,
-whose samples ran in CI) was made once on commit 064af39. The worst INL of
-the samples that ran:
+Failure: in the first record of ten fixed-seed samples of linearity_a and
+linearity_b at tt, ss and ss_cold (commit 064af39), nine of the sixty
+runs gave no figure. On commit 63f2f83, five runs found no operating point
+("Transient op failed, timestep too small"): linearity_b at tt (sample 3),
+linearity_a at ss_cold (samples 2, 3 and 5) and linearity_b at ss_cold
+(sample 4). Range-B samples 5, 7, 8 and 9 at ss_cold converged, but their
+last taps fell after the 37 ns stop, so the script found no falling edge.
+
+Cause: the solver, not the circuit. A script that flattens the deck
+(4,413 devices, 767 nodes) found no node touched only by gates and
+capacitors, and every node reaches a rail through a channel, a resistor or
+a source. At the operating point of tt sample 3 the only nodes with no
+channel on are 16 inner nodes of series stacks in the launch block and the
+load flip-flop. A dc sweep of vdd from 0 to 1.08 V at ss_cold (range-A
+sample 2) shows no jump in the bias or the chain, and a supply ramp from
+0 V with ``uic`` at tt (sample 3) settles to the rails of ``op`` within
+0.1 mV, with only the launch divider's latches in their other stable
+state, which the divider clears. With KLU, a gmin step near 1e-5 S leaves
+the matrix singular and fills it with NaN ("KLU Matrix is SINGULAR"), and
+the transient fallback starts from that state, which is where the NaN at
+iref_pin and vbp came from. Without ``klu`` all five decks reached the
+transient's operating point by gmin stepping, with the same vbn and vbp as
+``op``. Range B at ss_cold with mismatch spans up to 21.5 ns, longer than
+the 37 ns stop allowed.
+
+Fix: none in the circuit. The record outside CI runs from
+datasheet/mismatch.toml, the sign-off options without ``klu``
+(``make mismatch``), and linearity_b's stop bound is 45 ns, which its
+runs reach only if an edge is missing. On a sample that converged with
+KLU (linearity_a, ss_cold, sample 1) the default solver gave the same
+figures to the last digit and took about 20% longer. CI keeps KLU, with
+which the ten samples at ff converge. The record on commit 5708c52, with
+the extracted chain and the other blocks' schematics, converged in all
+sixty runs (6,694 CPU-s):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - linearity_a, LSB
-     - linearity_b, LSB
-     - Samples with no operating point
+     - linearity_a INL, LSB
+     - linearity_b INL, LSB
+     - linearity_a span, ns
+     - linearity_b span, ns
    * - tt
-     - 0.277 (sample 8)
-     - 0.339 (sample 8)
-     - 1 of 20 (linearity_b sample 3)
+     - 0.281 (sample 8)
+     - 0.340 (sample 8)
+     - 7.81 to 9.63
+     - 12.25 to 14.79
    * - ss
-     - 0.234 (sample 8)
-     - 0.291 (sample 8)
-     - 0 of 20
+     - 0.233 (sample 8)
+     - 0.290 (sample 8)
+     - 10.53 to 12.00
+     - 14.71 to 17.08
    * - ss_cold
      - 0.247 (sample 8)
-     - 0.214 (sample 10)
-     - 8 of 20 (3 in range A, 5 in range B)
-   * - ff (CI run of 4f9cd55)
-     - 0.310 (sample 8)
-     - 0.363 (sample 8)
-     - 0 of 20
+     - 0.332 (sample 9)
+     - 11.18 to 13.89
+     - 16.96 to 21.53
+   * - ff (the same decks with KLU, see CPU time cut of the benches)
+     - 0.318 (sample 8)
+     - 0.375 (sample 8)
+     -
+     -
 
-Failure: nine of the sixty runs found no operating point, "Transient op
-failed, timestep too small", after gmin and source stepping had failed.
+ff gives the largest INL in both ranges, where the INL rows are held. DNL
+was at most 0.065 LSB (range A, ss_cold) and 0.089 LSB (range B, tt).
 
-Cause: not found yet. The same decks converge without mismatch at every
-corner, there through ngspice's transient fallback at ss_cold. The deck of
-linearity_b's tt sample 3 was run again in plain ngspice on commit
-0e92691: an ``op`` alone converges by source stepping in 20 s, but the
-transient's own operating point fails as before ("trouble with node
-iref_pin"), also with ``itl1=1000``, with ``gminsteps=100`` and with an ``op``
-run first in the same deck. The circuit has an operating point with that
-sample, so the failure lies in the path that the transient's stepping
-takes, not in the circuit. The log's last node voltages are NaN at
-iref_pin, vbp and most other nodes, with vdd at 0.08 V of its stepped
-value; which device first went wrong, and at what bias, was not traced.
+Range-A span over 13 ns with mismatch
+-------------------------------------
 
-Fix: none yet. Among the samples that ran, ff gives the largest INL in
-both ranges, but the failed samples leave that unproven at tt and
-ss_cold.
+Failure: in the same record, range A at ss_cold spanned 13.89 ns on
+sample 4, and 13.51 and 13.52 ns on samples 8 and 6, over the 13 ns
+(2.6 periods) that the project's row span_a_max holds without mismatch.
+
+Cause: mismatch of the starve devices moves the span by about 0.8 ns
+(one sigma) at ss_cold, while the row is judged on the nominal circuit,
+12.38 ns at ss_cold and 1.08 V.
+
+Fix: none yet. The design review's hand check found that a trial of
+three periods clears a line of up to 13.3 ns, so such a sample could read
+an edge left from the previous launch. calib_a has not been run
+with mismatch at ss_cold. The case stands in signoff/pending.
 
 Model's arbiter unknown after reset
 -----------------------------------
@@ -1292,6 +1327,14 @@ Across a whole CI run the savings, taken as the measured share of each
 bench's CPU-s in the clean-clone run of 3dca9d5, are about 520 CPU-s in
 linearity_a (20 %), 850 in linearity_b (27 %), 370 in chain (25 %), 250
 in chain_ratio (40 %) and 45 in duty (2 %), about 2,000 CPU-s in all.
+
+A later try moved linearity_b's measured pulse from 11 to 6 ns, with the
+first pulse cut to 2.5 ns, so that the run ends 5 ns sooner. At ff and
+1.32 V it saved 13% (91.8 to 79.7 CPU-s) and moved the span by -26 ps, but
+INL rose from 0.056 to 0.093 LSB, because the measured rise then follows
+the first pulse's fall by 2.5 ns where a running range-B clock leaves
+5 ns. At ss_cold and 1.08 V it saved 4%. It was dropped, since it
+measures a line that the clock never gives.
 
 Function bench windows
 ----------------------
