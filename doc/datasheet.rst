@@ -463,8 +463,11 @@ because the replica head and replica tree copy those, and early is the
 level of mux_out when the reference arrives.
 
 The model bench builds the table at each corner from block runs of the
-extracted chain in both ranges and of the tree and output buffer with
-every code selected, then runs the model over every code in both ranges
+extracted chain in both ranges and of the tree and output buffer. The tree
+run selects code 0 and each code with one select bit set, and a code's
+tree delay is code 0's plus what each of its set bits adds. Codes 21, 42
+and 63 are run as well and must lie within 5 ps of their sums. The bench
+then runs the model over every code in both ranges
 and compares its range-A span at edge_out, code 0 to code 63, with a short
 whole-circuit transistor run. The table stays in the run folder.
 

@@ -215,10 +215,11 @@ leave it within one line span (at most 13 ns in range A).
 | `make sim` | runs the main benches at tt side by side, one run folder each under build/sim, and prints the results table and the wall time |
 | `make test` | runs the script and logic tests, then `signoff run` on each configuration in signoff/, side by side |
 | `make crossings` | runs each block's shortest bench at the crossed corners, outside CI |
-| `make mismatch` | runs ten mismatch samples of the linearity benches at every corner, outside CI |
+| `make mismatch` | runs ten mismatch samples of the linearity benches at tt, ss and ss_cold, without KLU, outside CI (CI runs ff) |
 | `make calib-duty` | runs range-A calibration at ss_cold with a 45% and a 55% clock, outside CI |
 | `make mux-linearity` | runs INL and DNL at mux_out, ten mismatch samples at ff in each range, outside CI |
 | `make sel-change` | counts runts on edge_out when sel changes at eight clock phases, at tt, ss and ff, outside CI |
+| `make tree-timing` | runs the tree's delays, skew, edges and power at codes 0, 21, 42 and 63, at tt, ss and ff, outside CI |
 | `make power-b` | runs the power bench in range B at 100 MHz, outside CI |
 | `make jitter` | estimates the jitter of tap 63 from .noise, outside CI |
 | `make plots PLOT_LABEL="..."` | draws the datasheet's curves into doc/ from a finished sign-off run (needs gnuplot) |
