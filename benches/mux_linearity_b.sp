@@ -15,7 +15,9 @@ todtap linearity at mux_out, range B
 * each sample: a first transient measures tap 0 and tap 63 on the second
 * launch edge, and the select times follow from that start and step
 * through d0m and stepm. The script checks for every code that the select
-* was stable and mux_out low when the tap rose.
+* was stable and mux_out low when the tap rose. The launch edges between
+* the groups run down the line too; one that reaches a code's tap too late
+* for mux_out to rise before the select moves on is not counted.
 
 .param d0m=0.7n stepm=178p
 

@@ -358,12 +358,15 @@ The linearity rows are held at the tap nodes. At mux_out each code
 also passes its own tree path, whose mismatch adds to INL. The
 mux_linearity benches (``make mux-linearity``, outside CI) run every code
 through the tree in one run per mismatch sample, so each code's tree delay
-comes from the same sample as its tap time. Samples 1 and 2 of each
-range ran on commit 5a117a8, and samples 8 to 10 of range B on commit
-3dca9d5 (extracted chain, other blocks schematic, ten fixed-seed samples
-at ff asked for). The other runs of that second make, started beside a CI
-run, hit the 30-minute time-out, so samples 3 to 10 of range A and 3 to 7
-of range B have not run.
+comes from the same sample as its tap time. All twenty fixed-seed samples
+at ff (1.32 V, -40 C) have run, one thread a run, with the extracted chain
+and the other blocks' schematics: range A on commit eb03421 and range B on
+commit 9b1d120, with the same circuits and decks. Range-B samples 3 and 7
+are read with the measurement script that comes with this record, which
+no longer takes a tap edge that the select change cuts short for a
+passage (design notes, Linearity at mux_out). Both scripts were run on
+the waveforms of all twenty runs, and the other eighteen read the same
+with either.
 
 .. list-table::
    :header-rows: 1
@@ -373,36 +376,91 @@ of range B have not run.
      - INL, DNL at mux_out (LSB)
      - Tree path spread (ps)
    * - A, 1
-     - 0.120, 0.059
-     - 0.142, 0.121
-     - 18.9
+     - 0.124, 0.059
+     - 0.143, 0.123
+     - 18.7
    * - A, 2
-     - 0.128, 0.056
-     - 0.145, 0.121
-     - 25.3
+     - 0.124, 0.056
+     - 0.144, 0.120
+     - 24.8
+   * - A, 3
+     - 0.114, 0.048
+     - 0.164, 0.191
+     - 25.8
+   * - A, 4
+     - 0.093, 0.058
+     - 0.110, 0.121
+     - 32.5
+   * - A, 5
+     - 0.117, 0.049
+     - 0.164, 0.176
+     - 22.6
+   * - A, 6
+     - 0.145, 0.057
+     - 0.187, 0.118
+     - 22.6
+   * - A, 7
+     - 0.199, 0.051
+     - 0.268, 0.184
+     - 29.9
+   * - A, 8
+     - 0.280, 0.062
+     - 0.399, 0.153
+     - 28.4
+   * - A, 9
+     - 0.215, 0.058
+     - 0.305, 0.157
+     - 25.5
+   * - A, 10
+     - 0.269, 0.048
+     - 0.297, 0.124
+     - 19.6
    * - B, 1
-     - 0.200, 0.085
-     - 0.232, 0.130
-     - 21.2
+     - 0.201, 0.085
+     - 0.233, 0.131
+     - 20.5
    * - B, 2
-     - 0.148, 0.067
-     - 0.164, 0.102
-     - 27.6
+     - 0.152, 0.067
+     - 0.160, 0.101
+     - 27.4
+   * - B, 3
+     - 0.144, 0.080
+     - 0.186, 0.148
+     - 28.3
+   * - B, 4
+     - 0.112, 0.076
+     - 0.120, 0.106
+     - 36.0
+   * - B, 5
+     - 0.163, 0.080
+     - 0.158, 0.126
+     - 27.9
+   * - B, 6
+     - 0.190, 0.087
+     - 0.228, 0.109
+     - 26.8
+   * - B, 7
+     - 0.274, 0.072
+     - 0.323, 0.157
+     - 35.8
    * - B, 8
      - 0.330, 0.083
-     - 0.415, 0.133
-     - 29.5
+     - 0.415, 0.135
+     - 29.3
    * - B, 9
      - 0.318, 0.097
-     - 0.383, 0.136
-     - 30.1
+     - 0.383, 0.133
+     - 29.9
    * - B, 10
-     - 0.359, 0.063
-     - 0.375, 0.098
-     - 23.4
+     - 0.358, 0.061
+     - 0.374, 0.106
+     - 23.1
 
-The tree adds 0.02 to 0.09 LSB of INL in these samples, and the worst,
-0.415 LSB, is well within the 1.5 LSB of the INL rows. In CI the
+At mux_out INL is at most 0.399 LSB in range A (sample 8) and 0.415 LSB
+in range B (sample 8), and DNL at most 0.191 LSB (range A, sample 3) and
+0.157 LSB (range B, sample 7), against the 1.5 LSB and 0.5 LSB of the
+INL and DNL rows. The tree adds up to 0.12 LSB of INL to the taps' figure
+of a sample, and in range-B sample 5 it takes 0.005 LSB away. In CI the
 row tree_spread_mismatch holds the spread of the 64 tree paths with
 mismatch (three samples at tt) to 56 ps, half of the shortest range-A
 step.

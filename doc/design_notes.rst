@@ -731,6 +731,33 @@ fails a code whose mux_out is above 10 % of the supply when its tap rises.
 A run costs 800 to 1,060 CPU-s, not the 300 aimed at, so only two samples
 per range have run.
 
+Failure: in the record of all twenty samples, range-B samples 3 and 7 at
+ff gave no figure: "mux_out does not rise after tap55 at 50.94 ns before
+the select changes" (sample 3) and the same for tap 0 at 91.83 ns
+(sample 7).
+
+Cause: the launch edges between the groups also run down the line. On
+sample 3, whose range-B span is 10.51 ns, the edge launched at 41 ns
+reached tap 55 0.25 ns before the select moved on to the next group,
+too late for mux_out to rise in the select window. On sample 7, span
+13.08 ns, tap 0 rose from the 91 ns launch inside the few picoseconds
+where the select bits, changing from 58 to 4, all read low. The script
+took every tap edge inside a select window for a passage, and failed the
+run on the first that did not reach mux_out; code 55 and code 0 had
+passed the tree earlier with their own groups.
+
+Fix: the script no longer takes such a cut edge for a passage, and fails
+a code only if it has no other passage, with the same message
+(tests linearity-7.15 and 7.16). Both scripts give the same figures on
+the other eighteen runs' waveforms. The select schedule is unchanged.
+
+The record of all twenty samples at ff (range A on commit eb03421, range
+B on commit 9b1d120, the same circuits and decks, range-B samples 3 and
+7 read with the fixed script; 20,200 CPU-s in all, 860 to 1,140 a run):
+INL at mux_out at most 0.399 LSB in range A and 0.415 LSB in range B
+(sample 8 in both), DNL at mux_out at most 0.191 and 0.157 LSB, against
+1.5 and 0.5 LSB. The datasheet (Linearity at the output) has each sample.
+
 Runts at a select change
 ------------------------
 

@@ -128,9 +128,13 @@ proc tree_delays {name} {
 # code's tap while the select holds that code, with mux_out within 10% of
 # ground at the tap edge and rising before the select changes. mux_out
 # falls slowly after a select change, and a tap edge that overtakes the
-# fall would pass early. Where a code passes more than
-# once, the passage with the longest stable select before the tap edge is
-# kept. Returns one {delay setup hold} a code, in seconds.
+# fall would pass early. A tap edge whose mux_out does not rise before the
+# select changes is cut short by the change: on a line longer than a
+# period, the edge of the next launch can reach the code's tap just before
+# its select window closes. Such an edge is no passage, and a code with no
+# other passage fails. Where a code passes more than once, the passage with
+# the longest stable select before the tap edge is kept. Returns one
+# {delay setup hold} a code, in seconds.
 proc tree_passages {name vdd} {
     global taps
     set wave [wave::load $name]
@@ -169,6 +173,7 @@ proc tree_passages {name vdd} {
     for {set k 0} {$k < $taps} {incr k} {
         set tap_rises [wave::rises $times [wave::signal $wave tap$k] $level]
         set best {}
+        set cut {}
         foreach interval $intervals {
             lassign $interval code start stop
             if {$code != $k} {
@@ -182,13 +187,19 @@ proc tree_passages {name vdd} {
                 set index [lsearch -sorted -real -bisect $mux_rises $rise]
                 set output [lindex $mux_rises $index+1]
                 if {$output eq "" || $output > $stop} {
-                    wave::fail "$path: mux_out does not rise after tap$k at [wave::ns $rise] before the select changes"
+                    if {$cut eq ""} {
+                        set cut "$path: mux_out does not rise after tap$k at [wave::ns $rise] before the select changes"
+                    }
+                    continue
                 }
                 set setup [expr {$rise - $start}]
                 if {$best eq "" || $setup > [lindex $best 1]} {
                     set best [list [expr {$output - $rise}] $setup [expr {$stop - $output}]]
                 }
             }
+        }
+        if {$best eq "" && $cut ne ""} {
+            wave::fail $cut
         }
         if {$best eq ""} {
             wave::fail "$path: code $k never passes the tree (no rising edge of tap$k while the select holds $k)"

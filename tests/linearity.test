@@ -279,7 +279,9 @@ test linearity-6.5 {-fall_span takes only 0 or 1} -body {
 # to 0.6 ns after it. mux_out rises 0.4 ns after that edge, moved by the
 # per-code offsets in ps, and falls 0.5 ns after it. Codes in skip are never
 # selected, and a code in early has mux_out rise 0.1 ns before its tap.
-proc mux_file {name {offsets {}} {skip {}} {early {}}} {
+# The tap of a code in again falls at 20.15 + k ns and rises once more at
+# 20.55 + k ns, 50 ps before the select moves on, with no mux_out edge.
+proc mux_file {name {offsets {}} {skip {}} {early {}} {again {}}} {
     set signals [list v(xdut.vbn) [level 0.5]]
     set output {}
     set select {}
@@ -287,6 +289,10 @@ proc mux_file {name {offsets {}} {skip {}} {early {}}} {
         set edges [list [list [expr {1e-9 + $k * 50e-12}] [expr {4.5e-9 + $k * 30e-12}]] \
             [list [expr {7e-9 + $k * 100e-12}] [expr {13e-9 + $k * 100e-12}]] \
             [list [expr {20e-9 + $k * 1e-9}] ""]]
+        if {$k in $again} {
+            lset edges 2 [list [expr {20e-9 + $k * 1e-9}] [expr {20.15e-9 + $k * 1e-9}]]
+            lappend edges [list [expr {20.55e-9 + $k * 1e-9}] ""]
+        }
         lappend signals v(tap$k) [pulses $edges]
         if {$k in $skip} {
             continue
@@ -421,6 +427,20 @@ test linearity-7.10 {mux_out rising after the select has moved on} -setup {
 } -body {
     failure [run linearity {-mux_out 1 mux_late.txt}]
 } -match glob -result {error: *mux_late.txt: mux_out does not rise after tap44 at 64 ns before the select changes}
+
+test linearity-7.15 {a later tap edge cut short by the select change is no passage} -setup {
+    mux_file mux_again.txt {} {} {} {30}
+} -body {
+    figures [run linearity {-mux_out 1 mux_again.txt}]
+} -match figures -result [concat $mux_even {mux_span_ns 6.3 mux_step_ps 100 mux_dnl_max_lsb 0 mux_dnl_worst_code *
+    mux_inl_max_lsb 0 mux_inl_worst_code * tree_delay_min_ps 400 tree_delay_spread_ps 0
+    select_setup_min_ps 400 select_hold_min_ps 200}]
+
+test linearity-7.16 {the only passage of a code cut short, after a cut edge of another code} -setup {
+    mux_file mux_late_again.txt {44 700} {} {} {30}
+} -body {
+    failure [run linearity {-mux_out 1 mux_late_again.txt}]
+} -match glob -result {error: *mux_late_again.txt: mux_out does not rise after tap44 at 64 ns before the select changes}
 
 test linearity-7.11 {no mux_out in the file} -setup {
     taps_file even.txt

@@ -85,18 +85,21 @@ not built yet, are listed in signoff/pending.
 | supply_tap63, tap-63 delay change over supply (stretch) | supply | at most 12 % | 21.96 % (tt) | extracted chain, other blocks schematic | stretch, missed |
 
 INL is taken at the tap nodes. At mux_out, where each code also passes
-its own tree path, five of the twenty fixed-seed samples at ff have run
-outside CI (`make mux-linearity`, samples 1 and 2 of each range on commit
-5a117a8, samples 8 to 10 of range B on 3dca9d5): at most 0.145 LSB in
-range A and 0.415 LSB in range B, 0.02 to 0.09 LSB above the taps of the
-same samples (see the datasheet, and signoff/pending for the samples not
-run). In CI the row tree_spread_mismatch holds the spread of
-the 64 tree paths over three mismatch samples at tt: 44 ps at most
-against 56 ps. The mismatch rows run at ff. Ten samples at
-tt, ss and ss_cold, run once outside CI on commit 064af39 with the
-extracted chain and the other blocks' schematics, gave at most
-0.339 LSB (tt, range B), but 9 of those 60 runs found no operating point
-(design notes, Mismatch samples at tt, ss and ss_cold).
+its own tree path, all twenty fixed-seed samples at ff have run outside
+CI (`make mux-linearity`, range A on commit eb03421 and range B on
+9b1d120, extracted chain and the other blocks' schematics): INL at most
+0.399 LSB in range A and 0.415 LSB in range B (sample 8 in both), DNL at
+most 0.191 and 0.157 LSB (see the datasheet, Linearity at the output).
+In CI the row tree_spread_mismatch holds the spread of the 64 tree paths
+over three mismatch samples at tt: 44 ps at most against 56 ps. The
+mismatch rows run at ff. Ten samples in each range at tt, ss and ss_cold,
+run outside CI on commit 5708c52 (`make mismatch`, without KLU, with which
+some of them found no operating point), converged in all sixty runs and
+gave at most 0.281 LSB in range A and 0.340 LSB in range B (tt, sample 8
+in both), under the ff figures (design notes, Mismatch samples at tt, ss
+and ss_cold). In that record range A at ss_cold spans up to 13.89 ns,
+over the 13 ns that the project's row span_a_max holds on the nominal
+circuit; signoff/pending lists it.
 
 The flow bench counts the router's DRC report and every marker of the
 kit's KLayout deck except its density and coverage rules. Those give 15
