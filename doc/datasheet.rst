@@ -173,7 +173,7 @@ source is the simulated view: the delay chain with its replica head is its
 drawn layout, a capacitance-only extraction made by Magic, and every other
 block is its hand-written schematic. Model figures come from the timed
 SystemVerilog model, with delays taken from those views at the same
-corner. Unless a row says otherwise, the figures come from the clean-clone CI run of commit 3dca9d5 on 2026-12-24, and
+corner. Unless a row says otherwise, the figures come from the clean-clone CI run of commit d8b3d49 on 2026-12-24, and
 the worst corner is given.
 
 .. list-table::
@@ -192,37 +192,37 @@ the worst corner is given.
      - extracted chain, other blocks schematic
    * - span_a: range A, tap 0 to tap 63, both supply ends
      - at least 5.2 ns
-     - 7.151 ns (ff, 1.32 V)
+     - 7.173 ns (ff, 1.32 V)
      - every
      - extracted chain, other blocks schematic
    * - span_b: range B, tap 0 to tap 63, both supply ends
      - at least 10.4 ns
-     - 11.234 ns (ff, 1.32 V)
+     - 11.282 ns (ff, 1.32 V)
      - every
      - extracted chain, other blocks schematic
    * - dnl_a: DNL at the tap nodes, range A
      - within 0.5 LSB
-     - 0.0052 LSB (ff)
+     - 0.0098 LSB (ff)
      - every
      - extracted chain, other blocks schematic
    * - dnl_b: DNL at the tap nodes, range B
      - within 0.5 LSB
-     - 0.0043 LSB (ff)
+     - 0.0084 LSB (ff)
      - every
      - extracted chain, other blocks schematic
    * - inl_a: end-point INL, range A, ten mismatch samples
      - within 1.5 LSB
-     - 0.310 LSB (sample 8)
+     - 0.318 LSB (sample 8)
      - ff
      - extracted chain, other blocks schematic
    * - inl_b: end-point INL, range B, ten mismatch samples
      - within 1.5 LSB
-     - 0.363 LSB (sample 8)
+     - 0.375 LSB (sample 8)
      - ff
      - extracted chain, other blocks schematic
    * - duty_c0, duty_c32, duty_c63: duty at codes 0, 32 and 63, 50 % clock
      - 46 to 54 %
-     - 48.25 % (code 63, ss_cold) to 50.35 % (code 0, ss)
+     - 48.24 % (code 63, ss_cold) to 50.35 % (code 0, ss)
      - every
      - extracted chain, other blocks schematic
    * - cal_a: range A calibration code minus the ideal code
@@ -242,7 +242,7 @@ the worst corner is given.
      - extracted chain, other blocks schematic
    * - model_span_a: model against transistors, range-A span at edge_out
      - within 3 %
-     - 0.23 % (ff)
+     - 0.24 % (ff)
      - every
      - model, and the whole circuit (extracted chain, other blocks schematic)
    * - model_duty_min, model_duty_max: duty at every code, both ranges
@@ -282,7 +282,7 @@ the worst corner is given.
      - extracted chain, other blocks schematic
    * - step_a_slow (stretch): range-A step at the slow corner
      - at most 120 ps
-     - 177.8 ps, missed
+     - 178.3 ps, missed
      - ss
      - extracted chain, other blocks schematic
 
@@ -292,7 +292,7 @@ Taps per period
 taps is the last tap whose delay from tap 0 is at most one period, 5 ns in
 range A and 10 ns in range B. The model bench computes it at every corner
 from the block runs (extracted chain, other blocks schematic), in the
-clean-clone CI run of commit 3dca9d5, and the calibration benches of that
+clean-clone CI run of commit d8b3d49, and the calibration benches of that
 run (range A at every corner,
 range B at tt) return the same codes with the whole circuit and the FSM.
 

@@ -1427,3 +1427,76 @@ code-63 delay is now taken on the first clk edge, 10 ps sooner at ff than
 on the fourth burst. A first try with windows of 13, 16, 22 and 26 ns
 counted 2 errors at ss_cold, because the last fall of code 21 came 90 ps
 after its window closed, and the windows were then widened.
+
+Bench CPU figures are elapsed time
+----------------------------------
+
+Failure: in the clean-clone CI run of d8b3d49 the benches' cpu_s and the
+planted faults' added up to 25,965 s, more than the 24,415 s of user and
+system time that ``/usr/bin/time`` counted for the whole of ``make test``,
+and benches that had not changed printed more than in the run of 3dca9d5
+(calib_a 5,616 against 4,804, calib_b 2,146 against 1,821).
+
+Cause: ngspice 45 here prints "Total analysis time" from the clock on
+the wall, not from the process's CPU time. A plain RC ladder of 400
+sections with diodes, written for this check and not kept, printed 75.7 s
+for 400 ns at a 1 ps print step run alone, against 75.9 s of user and
+system time under ``/usr/bin/time``; sixteen copies of a 100 ns run side
+by side on the 8 cores each printed 37.5 s against 18.8 s. In CI signoff's eight runs, the
+model bench's side-by-side block runs and the chain's configuration share
+the 8 cores, so a run waits for a core and its figure grows. The records
+of one run at a time on an otherwise quiet machine are near the CPU time;
+those made beside other runs (see CPU time cut of the benches) are high
+by the same cause.
+
+Fix: not made yet. CI's total comes from ``/usr/bin/time`` and counts
+every tool, and the README's table gives the benches' figures as what
+they are. scripts/cpu_time.tcl says what it reads. A bench that prints
+its own CPU time needs a count taken from the ngspice process itself,
+for example its line of /proc at the end of the deck, in every deck.
+
+CI over its CPU budget
+----------------------
+
+Failure: the clean-clone CI run of d8b3d49 took 24,415 CPU-s with every
+tool counted (24,340 user, 75 system) and 3,430 s of wall time on 8
+cores, against the architecture's budget of 22,000 CPU-s for the single
+channel and the specification's aim of 30 minutes. The run of 3dca9d5
+took 3,958 s; its CPU time was not counted with every tool.
+
+Attempts, each kept with its before-and-after record:
+
+1. The model bench runs its tree on ten codes and builds the rest from
+   its levels (Model bench over its CPU budget): cpu_s 673.6 to 328.2 s
+   at tt and 1,088 to 443.9 s at ss_cold. In CI the model printed 2,533 s
+   and its planted fault 1,454 s, against 3,744 s and an estimated 3,000.
+2. The linearity, chain, short-chain and duty benches end at their last
+   measured edge and take a 15 or 20 ps step where the figures hold (CPU
+   time cut of the benches): about 2,000 CPU-s by the records.
+3. The function bench runs its codes from 63 down to 0 with windows set
+   by each code's own line (Function bench windows): 737.8 to 692.3 s at
+   ff and 597.9 to 508.2 s at ss_cold.
+
+Dropped: the whole model run on the second clk edge (edge_out is valid
+from the third), a tolerance or maximum step on the whole-circuit decks
+(no effect), the default solver in place of KLU (about 20% slower), and
+linearity_b's earlier measured pulse (INL moved).
+
+Cause of the rest: calib_a and calib_b, about 7,800 s of the printed
+figures, have windows fixed by the FSM's 23 cycles and the exit check,
+and already take a 20 ps step; function and duty are whole-circuit runs
+over several bursts or periods. The figure stands in signoff/pending as
+``ci_cpu_budget``.
+
+Open items not printed by CI
+----------------------------
+
+Failure: the clean-clone CI run of d8b3d49 never printed signoff/pending,
+so its log did not show what is not built or not met.
+
+Cause: neither .ci/run nor the Makefile read the file.
+
+Fix: .ci/run prints signoff/pending before the tests, and fails if the
+file is missing. The change was checked with ``bash -n`` and by running
+its two lines, not by a second whole CI run.
+

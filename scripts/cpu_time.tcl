@@ -5,9 +5,9 @@ source [file join [file dirname [file normalize [info script]]] wave.tcl]
 # Add up the analysis times that ngspice printed
 # `rusage all` prints the analysis time of the circuit so far, and `reset`
 # starts that count again. A deck prints it once before each reset and once
-# at its end, so the figure is the sum of the lines. ngspice runs on one
-# thread, so this is the run's CPU time in analyses; reading and expanding
-# the deck are not in it.
+# at its end, so the figure is the sum of the lines; reading and expanding
+# the deck are not in it. ngspice 45 times its analyses by the clock on the
+# wall, so on a loaded machine the figure is above the run's CPU time.
 proc cpu_time {arguments} {
     lassign [wave::arguments $arguments {}] options positional
     if {[llength $positional] != 1} {

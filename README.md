@@ -46,13 +46,14 @@ the curves.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of
-commit 3dca9d5 on 2026-12-24 (`signoff run` of signoff/todtap.toml and
-signoff/delay_chain.toml side by side). Every row was met in that run,
-but its planted fault out_buffer_pmos_width was not caught, because the
-model bench stopped at ss and ss_cold (design notes, Planted buffer fault
-stopped the model bench); the clean-clone run of the mended commit is
-recorded below under CPU time. The figures of the rows that 2fb1902
-already had are the same as in its CI run to the fourth digit. The delay chain with its replica
+commit d8b3d49 on 2026-12-24, with an empty HOME (`signoff run` of
+signoff/todtap.toml and signoff/delay_chain.toml side by side). Every
+gating row was met (the two stretch rows, which gate nothing, were
+missed) and every planted fault was caught in that run, and both
+configurations ended in SIGNOFF PASS. Every row's figure is within a
+tenth of its margin of the clean-clone run of commit 3dca9d5, the run
+before the benches were shortened (design notes, CPU time cut of the
+benches). The delay chain with its replica
 head is simulated from its drawn layout: a capacitance-only extraction made
 by Magic with the parallel fingers of each device merged. Every other
 block is its hand-written schematic. Each bench runs at every corner (tt;
@@ -64,24 +65,24 @@ not built yet, are listed in signoff/pending.
 | Row | Bench | Limit | Figure (where worst) | Source | Status |
 |---|---|---|---|---|---|
 | function_tt, function: output edges missing or out of code order | function | 0 | 0 at every corner | extracted chain, other blocks schematic | met |
-| span_a, range A tap 0 to tap 63, both supply ends | linearity_a | at least 5.2 ns | 7.15 ns (ff, 1.32 V) | extracted chain, other blocks schematic | met |
-| span_b, range B tap 0 to tap 63, both supply ends | linearity_b | at least 10.4 ns | 11.23 ns (ff, 1.32 V) | extracted chain, other blocks schematic | met |
-| dnl_a, DNL at the tap nodes | linearity_a | at most 0.5 LSB | 0.005 LSB (ff) | extracted chain, other blocks schematic | met |
-| dnl_b, DNL at the tap nodes | linearity_b | at most 0.5 LSB | 0.004 LSB (ff) | extracted chain, other blocks schematic | met |
-| inl_a, INL, end-point fit, ten mismatch samples | linearity_a | at most 1.5 LSB | 0.31 LSB (ff, sample 8) | extracted chain, other blocks schematic | met at the tap nodes |
-| inl_b, INL, end-point fit, ten mismatch samples | linearity_b | at most 1.5 LSB | 0.36 LSB (ff, sample 8) | extracted chain, other blocks schematic | met at the tap nodes |
+| span_a, range A tap 0 to tap 63, both supply ends | linearity_a | at least 5.2 ns | 7.17 ns (ff, 1.32 V) | extracted chain, other blocks schematic | met |
+| span_b, range B tap 0 to tap 63, both supply ends | linearity_b | at least 10.4 ns | 11.28 ns (ff, 1.32 V) | extracted chain, other blocks schematic | met |
+| dnl_a, DNL at the tap nodes | linearity_a | at most 0.5 LSB | 0.010 LSB (ff) | extracted chain, other blocks schematic | met |
+| dnl_b, DNL at the tap nodes | linearity_b | at most 0.5 LSB | 0.008 LSB (ff) | extracted chain, other blocks schematic | met |
+| inl_a, INL, end-point fit, ten mismatch samples | linearity_a | at most 1.5 LSB | 0.32 LSB (ff, sample 8) | extracted chain, other blocks schematic | met at the tap nodes |
+| inl_b, INL, end-point fit, ten mismatch samples | linearity_b | at most 1.5 LSB | 0.38 LSB (ff, sample 8) | extracted chain, other blocks schematic | met at the tap nodes |
 | duty_c0, duty_c32, duty_c63 | duty | 46 to 54 % | 48.2 % (code 63, ss_cold) to 50.3 % (code 0, ss) | extracted chain, other blocks schematic | met |
 | cal_a, range A calibration error | calib_a | within 1 tap | 0 at every corner (codes 36 tt, 28 ss, 43 ff, 25 ss_cold) | extracted chain, other blocks schematic | met |
 | cal_b, range B calibration error | calib_b | within 1 tap, tt | 0 (code 48, tt) | extracted chain, other blocks schematic | met |
 | power, range A, 200 MHz, code 32 | power | at most 1.0 mW | 0.737 mW (tt) | extracted chain, other blocks schematic | met |
-| model_span_a, model against transistors, range-A span at edge_out | model | within 3 % | 0.23 % (ff) | model, and the whole circuit (extracted chain, other blocks schematic) | met |
+| model_span_a, model against transistors, range-A span at edge_out | model | within 3 % | 0.24 % (ff) | model, and the whole circuit (extracted chain, other blocks schematic) | met |
 | model_duty_min, model_duty_max, every code, both ranges | model | 46 to 54 % | 48.48 % to 50.62 % (ss_cold) | model | met |
 | logic_bench, failures of the FSM's self-checking bench around the model | logic | 0 | 0 | model and RTL in Icarus | met |
 | logic_reset, unknown outputs after reset | logic | 0 | 0 | model and RTL in Icarus | met |
 | flow_drc, routing and DRC violations of the FSM's block | flow | 0 | 0 (15 density markers not counted, see below) | stock OpenROAD flow | met |
 | flow_setup, worst setup slack, slow and fast, 5 % derate | flow | at least 0 | 0.196 ns | stock OpenROAD flow | met |
 | flow_hold, worst hold slack, slow and fast, 5 % derate | flow | at least 0 | 0.096 ns | stock OpenROAD flow | met |
-| step_a_slow, range-A step (stretch) | linearity_a | at most 120 ps | 177.8 ps (ss) | extracted chain, other blocks schematic | stretch, missed |
+| step_a_slow, range-A step (stretch) | linearity_a | at most 120 ps | 178.3 ps (ss) | extracted chain, other blocks schematic | stretch, missed |
 | supply_tap63, tap-63 delay change over supply (stretch) | supply | at most 12 % | 21.96 % (tt) | extracted chain, other blocks schematic | stretch, missed |
 
 INL is taken at the tap nodes. At mux_out, where each code also passes
@@ -112,8 +113,8 @@ Rows of the project's own configurations, for the design review:
 
 | Row | Bench | Limit | Figure (where worst) | Source | Status |
 |---|---|---|---|---|---|
-| span_ratio, range-B step over range-A step, both supply ends | chain_ratio | at least 1.2 | 1.370 (ss, 1.08 V) | extracted chain, other blocks schematic | met |
-| span_a_max, range A tap 0 to tap 63, both supply ends | linearity_a | at most 13 ns | 12.38 ns (ss_cold, 1.08 V) | extracted chain, other blocks schematic | met |
+| span_ratio, range-B step over range-A step, both supply ends | chain_ratio | at least 1.2 | 1.364 (ss, 1.08 V) | extracted chain, other blocks schematic | met |
+| span_a_max, range A tap 0 to tap 63, both supply ends | linearity_a | at most 13 ns | 12.40 ns (ss_cold, 1.08 V) | extracted chain, other blocks schematic | met |
 | read_margin, reference arrival to the FSM's read | calib_a | at least 1 ns | 2.74 ns (ss_cold) | extracted chain, other blocks schematic | met |
 | exit_a, edges missing or extra after cal_busy falls | calib_a | 0 | 0 at every corner | extracted chain, other blocks schematic | met |
 | exit_b | calib_b | 0 | 0 (tt) | extracted chain, other blocks schematic | met |
@@ -125,7 +126,7 @@ Rows of the project's own configurations, for the design review:
 | tree_select, all 64 codes through the tree alone | tree | 0 | 0 at every corner | schematic | met |
 | tree_spread, spread of the 64 tap-to-mux_out delays | tree_delay | at most 10 ps | 1.35 ps (tt) | schematic | met |
 | tree_spread_mismatch, the same over three mismatch samples | tree_delay | at most 56 ps | 44 ps (tt, sample 3) | schematic | met |
-| chain_dnl (signoff/delay_chain.toml), DNL of the drawn chain over both ranges | chain | at most 0.5 LSB | 0.006 LSB (ff) | extracted chain, other blocks schematic | met, SIGNOFF PASS with DRC, LVS and the layout fault |
+| chain_dnl (signoff/delay_chain.toml), DNL of the drawn chain over both ranges | chain | at most 0.5 LSB | 0.013 LSB (ff) | extracted chain, other blocks schematic | met, SIGNOFF PASS with DRC, LVS and the layout fault |
 
 The chain prints its rise-minus-fall span. In the CI run of 2fb1902
 (extracted chain) its magnitude was at most 103 ps in range A and 105 ps
@@ -143,46 +144,56 @@ exit errors and a read margin of 2.74 ns at both.
 
 ### CPU time
 
-Every bench prints the analysis time of its ngspice runs (cpu_s); the
-model bench adds up its own ngspice runs, and the logic and flow benches
-the user and system time of their child processes. In the clean-clone CI
-run of commit 3dca9d5 the benches took 26,309 CPU-s, and the planted
-faults that finished about 1,600 more. The longest single run was calib_b
-at tt, 1,821 s.
+The total is the user and system time of every process that `make test`
+starts in `.ci/run` (the build, the script and logic tests, signoff,
+ngspice, Icarus, Yosys, OpenROAD, Magic, Netgen and KLayout), counted by
+`/usr/bin/time` around it. Each bench also prints cpu_s: for the ngspice
+benches it is the sum of ngspice's "Total analysis time" lines, and the
+model bench adds up its own ngspice runs. ngspice 45 here takes that
+figure from the clock on the wall, not from the process's CPU time:
+sixteen copies of a plain RC ladder run side by side on the 8 cores each
+printed 37.5 s against 18.8 s of user and system time (design notes,
+Bench CPU figures are elapsed time). Under CI's load the per-bench
+figures are therefore high, and they add up to more than the total.
 
-| Bench | Runs | CPU-s in all | Longest run, s |
+From the clean-clone run of commit d8b3d49 on 2026-12-24:
+
+| Bench | Runs | cpu_s in all (elapsed analysis time) | Longest run, s |
 |---|---|---|---|
-| calib_a | 4 | 4,804 | 1,554 (ff) |
-| model | 4 | 3,744 | 1,088 (ss_cold) |
-| linearity_b | 22 | 3,145 | 185 (ss_cold, 1.08 V) |
-| function | 4 | 3,089 | 887 (ff) |
-| linearity_a | 22 | 2,581 | 236 (ss_cold, 1.08 V) |
-| duty | 4 | 2,205 | 778 (ff) |
-| calib_b | 1 | 1,821 | 1,821 (tt) |
-| chain (signoff/delay_chain.toml) | 4 | 1,492 | 407 (ss_cold) |
-| out_buffer_pmos_width (planted fault, model bench) | 4 | 1,303 in the two that finished | 659 (tt) |
-| tree_delay, with three mismatch samples | 7 | 1,272 | 196 (ff) |
-| chain_ratio | 8 | 632 | 98 (ff, 1.32 V) |
-| power | 1 | 388 | 388 (tt) |
-| swap_tree_taps (planted fault, tree bench) | 4 | 319 | 164 (ss_cold) |
-| bias | 4 | 301 | 77 (tt) |
-| tree | 4 | 285 | 152 (ss_cold) |
-| launch | 4 | 275 | 72 (ff) |
-| supply | 1 | 191 | 191 (tt) |
-| flow | 1 | 83 | 83 |
-| logic, and the planted fault cal_start_restart | 2 | 2 | 1 |
+| calib_a | 4 | 5,616 | 1,809 (ff) |
+| duty | 4 | 2,715 | 881 (ff) |
+| function | 4 | 2,557 | 822 (ff) |
+| model | 4 | 2,533 | 694 (ff) |
+| linearity_b | 22 | 2,352 | 134 (ff, sample 10) |
+| calib_b | 1 | 2,146 | 2,146 (tt) |
+| linearity_a | 22 | 1,822 | 140 (ss_cold, 1.08 V) |
+| tree_delay, with three mismatch samples | 7 | 1,411 | 232 (ff) |
+| chain (signoff/delay_chain.toml) | 4 | 1,120 | 293 (ss_cold) |
+| chain_ratio | 8 | 466 | 82 (ff, 1.32 V) |
+| power | 1 | 329 | 329 (tt) |
+| bias | 4 | 325 | 85 (tt) |
+| tree | 4 | 318 | 159 (ss_cold) |
+| launch | 4 | 277 | 72 (tt) |
+| supply | 1 | 151 | 151 (tt) |
+| flow | 1 | 78 | 78 |
+| logic | 1 | 1 | 1 |
+| out_buffer_pmos_width (planted fault, model bench) | 4 | 1,454 | 427 (ss_cold) |
+| swap_tree_taps (planted fault, tree bench) | 4 | 293 | 149 (ss_cold) |
+| cal_start_restart (planted fault, logic bench) | 1 | 1 | 1 |
+| chain's layout fault (signoff/delay_chain.toml) | 1 | no cpu_s; 11 s of wall time in signoff's report | |
+| **Total**, every tool, user and system time of `make test` | | **24,415 CPU-s** (24,340 user, 75 system) | |
 
-That run took 3,958 s (66 minutes) on 8 cores, against the aim of 30
-minutes. The model bench runs its block simulations side by side, so it
-can use more than one core. Its CPU time was 630 to 1,090 s per corner,
-and the planted fault reruns it at every corner. The tree's timing
-transients now run only in their own bench, tree_timing, which no row
-uses, so ``signoff run`` leaves it out (159 CPU-s at tt with `signoff sim`).
-At about 28,000 CPU-s the run cannot end under 58 minutes on 8 cores, so
-the aim needs less simulation, not a better order. `make sim` runs its
-seven benches at tt side by side; on commit 4ab1da0, with nothing else
-running on the 8 cores, it took 1,322 s of wall time, set by calib_a
-(1,301 CPU-s).
+That run took 3,430 s (57 minutes) of wall time on 8 cores, against the
+aim of 30 minutes; the clean-clone run of commit 3dca9d5 took 3,958 s.
+The total is 2,415 CPU-s over the budget of 22,000, so signoff/pending
+lists it (`ci_cpu_budget`) with the three attempts recorded in the design
+notes. Divided by 2 the total is 12,208 s, 203 minutes: a 2-core machine,
+with its 120 minutes for CI, would not land this run.
+
+The model bench runs its block simulations side by side, so it can use
+more than one core, and signoff starts the runs in the order of the
+locked rows, the longest (calib_b, calib_a and the model) first. The
+tree's timing transients run only in `make tree-timing`, outside CI.
 
 ## Ports
 
@@ -232,7 +243,7 @@ with ngspice 45, Icarus Verilog 13, Tcl 8.6 with tcllib, Magic, Yosys,
 KLayout, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`
 (default /opt/orfs/flow), and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that what failed is on the
-pending list in signoff/pending.
+pending list in signoff/pending, which `.ci/run` prints before the tests.
 
 ## Layout of the repository
 
