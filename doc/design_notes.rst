@@ -748,8 +748,10 @@ passed the tree earlier with their own groups.
 
 Fix: the script no longer takes such a cut edge for a passage, and fails
 a code only if it has no other passage, with the same message
-(tests linearity-7.15 and 7.16). Both scripts give the same figures on
-the other eighteen runs' waveforms. The select schedule is unchanged.
+(tests linearity-7.15 and 7.16). It prints the count of cut edges as
+tree_cut_edges: 7 on range-B sample 3, the first at tap 55, 1 on sample
+7 and 0 on the other eighteen runs, whose figures are the same with
+either script. The select schedule is unchanged.
 
 The record of all twenty samples at ff (range A on commit eb03421, range
 B on commit 9b1d120, the same circuits and decks, range-B samples 3 and

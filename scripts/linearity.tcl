@@ -131,10 +131,11 @@ proc tree_delays {name} {
 # fall would pass early. A tap edge whose mux_out does not rise before the
 # select changes is cut short by the change: on a line longer than a
 # period, the edge of the next launch can reach the code's tap just before
-# its select window closes. Such an edge is no passage, and a code with no
-# other passage fails. Where a code passes more than once, the passage with
-# the longest stable select before the tap edge is kept. Returns one
-# {delay setup hold} a code, in seconds.
+# its select window closes. Such an edge is no passage and is counted, and
+# a code with no other passage fails. Where a code passes more than once,
+# the passage with the longest stable select before the tap edge is kept.
+# Returns the list of one {delay setup hold} a code, in seconds, and the
+# count of cut edges.
 proc tree_passages {name vdd} {
     global taps
     set wave [wave::load $name]
@@ -170,6 +171,7 @@ proc tree_passages {name vdd} {
     }
 
     set result {}
+    set cut_edges 0
     for {set k 0} {$k < $taps} {incr k} {
         set tap_rises [wave::rises $times [wave::signal $wave tap$k] $level]
         set best {}
@@ -187,6 +189,7 @@ proc tree_passages {name vdd} {
                 set index [lsearch -sorted -real -bisect $mux_rises $rise]
                 set output [lindex $mux_rises $index+1]
                 if {$output eq "" || $output > $stop} {
+                    incr cut_edges
                     if {$cut eq ""} {
                         set cut "$path: mux_out does not rise after tap$k at [wave::ns $rise] before the select changes"
                     }
@@ -206,7 +209,7 @@ proc tree_passages {name vdd} {
         }
         lappend result $best
     }
-    return $result
+    return [list $result $cut_edges]
 }
 
 # Give the signed DNL and INL of every code
@@ -355,7 +358,7 @@ proc main {arguments} {
     # measure the codes at mux_out, each on its own passage through the tree
     set columns [list "" $times]
     if {$mux_out} {
-        set passages [tree_passages $name $vdd]
+        lassign [tree_passages $name $vdd] passages cut_edges
         set delays [lsearch -all -inline -subindices -index 0 $passages *]
         set mux_times [lmap time $times delay $delays {expr {$time + $delay}}]
         set mux_lsb [step "$name at mux_out" $mux_times]
@@ -374,7 +377,8 @@ proc main {arguments} {
             tree_delay_min_ps [expr {[lindex $sorted 0] * 1e12}] \
             tree_delay_spread_ps [expr {([lindex $sorted end] - [lindex $sorted 0]) * 1e12}] \
             select_setup_min_ps [expr {[lindex $setups 0] * 1e12}] \
-            select_hold_min_ps [expr {[lindex $holds 0] * 1e12}]
+            select_hold_min_ps [expr {[lindex $holds 0] * 1e12}] \
+            tree_cut_edges $cut_edges
         lappend columns mux_ $mux_times
     }
 

@@ -330,7 +330,7 @@ test linearity-7.1 {every code through the tree with one delay} -setup {
     figures [run linearity {-mux_out 1 mux.txt}]
 } -match figures -result [concat $mux_even {mux_span_ns 6.3 mux_step_ps 100 mux_dnl_max_lsb 0 mux_dnl_worst_code *
     mux_inl_max_lsb 0 mux_inl_worst_code * tree_delay_min_ps 400 tree_delay_spread_ps 0
-    select_setup_min_ps 400 select_hold_min_ps 200}]
+    select_setup_min_ps 400 select_hold_min_ps 200 tree_cut_edges 0}]
 
 test linearity-7.2 {code 20 slow through the tree} -setup {
     mux_file mux_slow.txt {20 40}
@@ -338,7 +338,7 @@ test linearity-7.2 {code 20 slow through the tree} -setup {
     figures [run linearity {-mux_out 1 mux_slow.txt}]
 } -match figures -result [concat $mux_even {mux_span_ns 6.3 mux_step_ps 100 mux_dnl_max_lsb 0.4 mux_dnl_worst_code 20
     mux_inl_max_lsb 0.4 mux_inl_worst_code 20 tree_delay_min_ps 400 tree_delay_spread_ps 40
-    select_setup_min_ps 400 select_hold_min_ps 160}]
+    select_setup_min_ps 400 select_hold_min_ps 160 tree_cut_edges 0}]
 
 test linearity-7.3 {worst tree path first} -setup {
     mux_file mux_first.txt {10 -45 50 30}
@@ -346,7 +346,7 @@ test linearity-7.3 {worst tree path first} -setup {
     figures [run linearity {-mux_out 1 mux_first.txt}]
 } -match figures -result [concat $mux_even {mux_span_ns 6.3 mux_step_ps 100 mux_dnl_max_lsb 0.45 mux_dnl_worst_code 10
     mux_inl_max_lsb 0.45 mux_inl_worst_code 10 tree_delay_min_ps 355 tree_delay_spread_ps 75
-    select_setup_min_ps 400 select_hold_min_ps 170}]
+    select_setup_min_ps 400 select_hold_min_ps 170 tree_cut_edges 0}]
 
 test linearity-7.4 {worst tree path last} -setup {
     mux_file mux_last.txt {10 -30 50 45}
@@ -354,7 +354,7 @@ test linearity-7.4 {worst tree path last} -setup {
     figures [run linearity {-mux_out 1 mux_last.txt}]
 } -match figures -result [concat $mux_even {mux_span_ns 6.3 mux_step_ps 100 mux_dnl_max_lsb 0.45 mux_dnl_worst_code 50
     mux_inl_max_lsb 0.45 mux_inl_worst_code 50 tree_delay_min_ps 370 tree_delay_spread_ps 75
-    select_setup_min_ps 400 select_hold_min_ps 155}]
+    select_setup_min_ps 400 select_hold_min_ps 155 tree_cut_edges 0}]
 
 test linearity-7.5 {tap 63 at mux_out moves the end-point step} -setup {
     mux_file mux_end.txt {63 63}
@@ -362,7 +362,7 @@ test linearity-7.5 {tap 63 at mux_out moves the end-point step} -setup {
     figures [run linearity {-mux_out 1 mux_end.txt}]
 } -match figures -result [concat $mux_even {mux_span_ns 6.363 mux_step_ps 101 mux_dnl_max_lsb 0.6138614 mux_dnl_worst_code 63
     mux_inl_max_lsb 0.6138614 mux_inl_worst_code 62 tree_delay_min_ps 400 tree_delay_spread_ps 63
-    select_setup_min_ps 400 select_hold_min_ps 200}]
+    select_setup_min_ps 400 select_hold_min_ps 200 tree_cut_edges 0}]
 
 test linearity-7.6 {per-code table} -setup {
     mux_file mux_slow.txt {20 40}
@@ -429,12 +429,12 @@ test linearity-7.10 {mux_out rising after the select has moved on} -setup {
 } -match glob -result {error: *mux_late.txt: mux_out does not rise after tap44 at 64 ns before the select changes}
 
 test linearity-7.15 {a later tap edge cut short by the select change is no passage} -setup {
-    mux_file mux_again.txt {} {} {} {30}
+    mux_file mux_again.txt {} {} {} {30 50}
 } -body {
     figures [run linearity {-mux_out 1 mux_again.txt}]
 } -match figures -result [concat $mux_even {mux_span_ns 6.3 mux_step_ps 100 mux_dnl_max_lsb 0 mux_dnl_worst_code *
     mux_inl_max_lsb 0 mux_inl_worst_code * tree_delay_min_ps 400 tree_delay_spread_ps 0
-    select_setup_min_ps 400 select_hold_min_ps 200}]
+    select_setup_min_ps 400 select_hold_min_ps 200 tree_cut_edges 2}]
 
 test linearity-7.16 {the only passage of a code cut short, after a cut edge of another code} -setup {
     mux_file mux_late_again.txt {44 700} {} {} {30}

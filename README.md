@@ -94,8 +94,9 @@ most 0.191 and 0.157 LSB (see the datasheet, Linearity at the output).
 In CI the row tree_spread_mismatch holds the spread of the 64 tree paths
 over three mismatch samples at tt: 44 ps at most against 56 ps. The
 mismatch rows run at ff. Ten samples in each range at tt, ss and ss_cold,
-run outside CI on commit 5708c52 (`make mismatch`, without KLU, with which
-some of them found no operating point), converged in all sixty runs and
+run outside CI on commit 5708c52 (`make mismatch`, extracted chain and
+the other blocks' schematics, without KLU, with which some of them found
+no operating point), converged in all sixty runs and
 gave at most 0.281 LSB in range A and 0.340 LSB in range B (tt, sample 8
 in both), under the ff figures (design notes, Mismatch samples at tt, ss
 and ss_cold). In that record range A at ss_cold spans up to 13.89 ns,
@@ -148,8 +149,9 @@ The total is the user and system time of every process that `make test`
 starts in `.ci/run` (the build, the script and logic tests, signoff,
 ngspice, Icarus, Yosys, OpenROAD, Magic, Netgen and KLayout), counted by
 `/usr/bin/time` around it. Each bench also prints cpu_s: for the ngspice
-benches it is the sum of ngspice's "Total analysis time" lines, and the
-model bench adds up its own ngspice runs. ngspice 45 here takes that
+benches it is the sum of ngspice's "Total analysis time" lines, the
+model bench adds up its own ngspice runs, and the logic and flow benches
+give the user and system time of their child processes. ngspice 45 here takes that
 figure from the clock on the wall, not from the process's CPU time:
 sixteen copies of a plain RC ladder run side by side on the 8 cores each
 printed 37.5 s against 18.8 s of user and system time (design notes,
