@@ -173,7 +173,7 @@ source is the simulated view: the delay chain with its replica head is its
 drawn layout, a capacitance-only extraction made by Magic, and every other
 block is its hand-written schematic. Model figures come from the timed
 SystemVerilog model, with delays taken from those views at the same
-corner. Unless a row says otherwise, the figures come from the clean-clone CI run of commit d8b3d49 on 2026-12-24, and
+corner. Unless a row says otherwise, the figures come from the clean-clone CI run of commit 190de64 on 2026-12-24, and
 the worst corner is given.
 
 .. list-table::
@@ -222,7 +222,7 @@ the worst corner is given.
      - extracted chain, other blocks schematic
    * - duty_c0, duty_c32, duty_c63: duty at codes 0, 32 and 63, 50 % clock
      - 46 to 54 %
-     - 48.24 % (code 63, ss_cold) to 50.35 % (code 0, ss)
+     - 48.25 % (code 63, ss_cold) to 50.35 % (code 0, ss)
      - every
      - extracted chain, other blocks schematic
    * - cal_a: range A calibration code minus the ideal code
@@ -292,7 +292,7 @@ Taps per period
 taps is the last tap whose delay from tap 0 is at most one period, 5 ns in
 range A and 10 ns in range B. The model bench computes it at every corner
 from the block runs (extracted chain, other blocks schematic), in the
-clean-clone CI run of commit d8b3d49, and the calibration benches of that
+clean-clone CI run of commit 190de64, and the calibration benches of that
 run (range A at every corner,
 range B at tt) return the same codes with the whole circuit and the FSM.
 

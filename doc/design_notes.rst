@@ -1463,8 +1463,12 @@ CI over its CPU budget
 Failure: the clean-clone CI run of d8b3d49 took 24,415 CPU-s with every
 tool counted (24,340 user, 75 system) and 3,430 s of wall time on 8
 cores, against the architecture's budget of 22,000 CPU-s for the single
-channel and the specification's aim of 30 minutes. The run of 3dca9d5
-took 3,958 s; its CPU time was not counted with every tool.
+channel and the specification's aim of 30 minutes. The clean-clone run
+of 190de64, with the same benches, took 24,121 CPU-s and 3,496 s. The run
+of 3dca9d5 took 3,958 s; its CPU time was not counted with every tool. Between the runs of d8b3d49 and 190de64, with no circuit or bench
+changed, duty_c63 moved from 48.2427 to 48.2454 % and model_span_a from
+0.2350 to 0.2366 %; the other rows repeated to four digits or more. The
+cause of that difference was not looked into.
 
 Attempts, each kept with its before-and-after record:
 
@@ -1499,6 +1503,5 @@ so its log did not show what is not built or not met.
 Cause: neither .ci/run nor the Makefile read the file.
 
 Fix: .ci/run prints signoff/pending before the tests, and fails if the
-file is missing. The change was checked with ``bash -n`` and by running
-its two lines, not by a second whole CI run.
+file is missing. The clean-clone CI run of 190de64 printed it.
 

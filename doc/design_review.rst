@@ -254,10 +254,10 @@ table.
        four-channel version, with no cap on one run. A 2-core machine
        cannot land CI.
      - ``.ci/run`` prints the CPU time of every tool it starts, and the
-       README's CPU table, from the clean-clone run of d8b3d49, lists each
+       README's CPU table, from the clean-clone run of 190de64, lists each
        bench's runs and printed cpu_s, the planted faults, a Total and the
        wall time. The printed cpu_s are elapsed analysis times (design
-       notes, Bench CPU figures are elapsed time). The Total, 24,415
+       notes, Bench CPU figures are elapsed time). The Total, 24,121
        CPU-s, is over the 22,000 and stands in signoff/pending.
    * - R24
      - The function bench cannot also carry the duty rows. Its two-cycle

@@ -46,14 +46,15 @@ the curves.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of
-commit d8b3d49 on 2026-12-24, with an empty HOME (`signoff run` of
+commit 190de64 on 2026-12-24, with an empty HOME (`signoff run` of
 signoff/todtap.toml and signoff/delay_chain.toml side by side). Every
 gating row was met (the two stretch rows, which gate nothing, were
 missed) and every planted fault was caught in that run, and both
 configurations ended in SIGNOFF PASS. Every row's figure is within a
 tenth of its margin of the clean-clone run of commit 3dca9d5, the run
 before the benches were shortened (design notes, CPU time cut of the
-benches). The delay chain with its replica
+benches). The clean-clone run of d8b3d49, with the same circuits and
+benches, gave the same figures to the digits given here. The delay chain with its replica
 head is simulated from its drawn layout: a capacitance-only extraction made
 by Magic with the parallel fingers of each device merged. Every other
 block is its hand-written schematic. Each bench runs at every corner (tt;
@@ -158,38 +159,39 @@ printed 37.5 s against 18.8 s of user and system time (design notes,
 Bench CPU figures are elapsed time). Under CI's load the per-bench
 figures are therefore high, and they add up to more than the total.
 
-From the clean-clone run of commit d8b3d49 on 2026-12-24:
+From the clean-clone run of commit 190de64 on 2026-12-24:
 
 | Bench | Runs | cpu_s in all (elapsed analysis time) | Longest run, s |
 |---|---|---|---|
-| calib_a | 4 | 5,616 | 1,809 (ff) |
-| duty | 4 | 2,715 | 881 (ff) |
-| function | 4 | 2,557 | 822 (ff) |
-| model | 4 | 2,533 | 694 (ff) |
-| linearity_b | 22 | 2,352 | 134 (ff, sample 10) |
-| calib_b | 1 | 2,146 | 2,146 (tt) |
-| linearity_a | 22 | 1,822 | 140 (ss_cold, 1.08 V) |
-| tree_delay, with three mismatch samples | 7 | 1,411 | 232 (ff) |
-| chain (signoff/delay_chain.toml) | 4 | 1,120 | 293 (ss_cold) |
-| chain_ratio | 8 | 466 | 82 (ff, 1.32 V) |
-| power | 1 | 329 | 329 (tt) |
-| bias | 4 | 325 | 85 (tt) |
-| tree | 4 | 318 | 159 (ss_cold) |
-| launch | 4 | 277 | 72 (tt) |
-| supply | 1 | 151 | 151 (tt) |
-| flow | 1 | 78 | 78 |
+| calib_a | 4 | 5,339 | 1,699 (ff) |
+| model | 4 | 2,638 | 708 (ff) |
+| duty | 4 | 2,379 | 826 (ff) |
+| function | 4 | 2,162 | 677 (ff) |
+| linearity_b | 22 | 2,083 | 123 (ss_cold) |
+| calib_b | 1 | 1,980 | 1,980 (tt) |
+| linearity_a | 22 | 1,746 | 126 (ss_cold, 1.08 V) |
+| tree_delay, with three mismatch samples | 7 | 1,621 | 253 (ff) |
+| chain (signoff/delay_chain.toml) | 4 | 1,074 | 299 (ss_cold) |
+| chain_ratio | 8 | 499 | 83 (ff, 1.32 V) |
+| bias | 4 | 390 | 103 (ss) |
+| power | 1 | 384 | 384 (tt) |
+| launch | 4 | 384 | 107 (tt) |
+| tree | 4 | 361 | 199 (ss_cold) |
+| supply | 1 | 162 | 162 (tt) |
+| flow | 1 | 101 | 101 |
 | logic | 1 | 1 | 1 |
-| out_buffer_pmos_width (planted fault, model bench) | 4 | 1,454 | 427 (ss_cold) |
-| swap_tree_taps (planted fault, tree bench) | 4 | 293 | 149 (ss_cold) |
+| out_buffer_pmos_width (planted fault, model bench) | 4 | 1,906 | 545 (ss_cold) |
+| swap_tree_taps (planted fault, tree bench) | 4 | 387 | 209 (ss_cold) |
 | cal_start_restart (planted fault, logic bench) | 1 | 1 | 1 |
-| chain's layout fault (signoff/delay_chain.toml) | 1 | no cpu_s; 11 s of wall time in signoff's report | |
-| **Total**, every tool, user and system time of `make test` | | **24,415 CPU-s** (24,340 user, 75 system) | |
+| chain's layout fault (signoff/delay_chain.toml) | 1 | no cpu_s | |
+| **Total**, every tool, user and system time of `make test` | | **24,121 CPU-s** (24,040 user, 81 system) | |
 
-That run took 3,430 s (57 minutes) of wall time on 8 cores, against the
-aim of 30 minutes; the clean-clone run of commit 3dca9d5 took 3,958 s.
-The total is 2,415 CPU-s over the budget of 22,000, so signoff/pending
+That run took 3,496 s (58 minutes) of wall time on 8 cores, against the
+aim of 30 minutes; the clean-clone run of commit 3dca9d5 took 3,958 s,
+and that of d8b3d49, with the same benches, 3,430 s and 24,415 CPU-s.
+The total is 2,121 CPU-s over the budget of 22,000, so signoff/pending
 lists it (`ci_cpu_budget`) with the three attempts recorded in the design
-notes. Divided by 2 the total is 12,208 s, 203 minutes: a 2-core machine,
+notes. Divided by 2 the total is 12,060 s, 201 minutes: a 2-core machine,
 with its 120 minutes for CI, would not land this run.
 
 The model bench runs its block simulations side by side, so it can use
