@@ -1466,9 +1466,10 @@ cores, against the architecture's budget of 22,000 CPU-s for the single
 channel and the specification's aim of 30 minutes. The clean-clone run
 of 190de64, with the same benches, took 24,121 CPU-s and 3,496 s. The run
 of 3dca9d5 took 3,958 s; its CPU time was not counted with every tool. Between the runs of d8b3d49 and 190de64, with no circuit or bench
-changed, duty_c63 moved from 48.2427 to 48.2454 % and model_span_a from
-0.2350 to 0.2366 %; the other rows repeated to four digits or more. The
-cause of that difference was not looked into.
+changed, model_span_a moved from 0.2350 to 0.2366 % and chain_dnl from
+0.01275 to 0.01277 LSB; every other row moved by less than 0.01 % of its
+value (duty_c63 48.2427 to 48.2454 %). The cause of that difference was
+not looked into.
 
 Attempts, each kept with its before-and-after record:
 
