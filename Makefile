@@ -13,7 +13,7 @@ BUILD := build
 SIGNOFF_JOBS ?=
 COSIM := $(BUILD)/cosim
 
-.PHONY: all sim mismatch calib-duty crossings mux-linearity sel-change tree-timing power-b jitter plots test test-scripts test-fsm test-cosim signoff layout-png clean
+.PHONY: all sim mismatch calib-duty crossings mux-linearity sel-change tree-timing power-b jitter short-chain plots test test-scripts test-fsm test-cosim signoff layout-png clean
 
 all: $(BUILD)/todtap_cal.vvp $(BUILD)/delay_chain.gds $(BUILD)/delay_chain.extracted.spice
 
@@ -130,6 +130,13 @@ jitter: all
 	signoff sim datasheet/noise.toml noise_a --corner tt \
 		--out $(DATASHEET)/jitter $(SIGNOFF_JOBS) \
 		> $(DATASHEET)/jitter.log 2>&1; status=$$?; cat $(DATASHEET)/jitter.log; exit $$status
+
+# Short-chain trials of the bias and the cell at every corner and supply end,
+# scaled to the macro
+short-chain:
+	@mkdir -p $(BUILD)/short_chain
+	tclsh scripts/short_chain.tcl run -out $(BUILD)/short_chain -jobs 8 \
+		-base benches/short_chain_built.txt -macro benches/short_chain_macro.txt
 
 # Datasheet plots from a finished sign-off run; needs gnuplot
 PLOT_RUN ?= $(BUILD)/signoff/todtap/spec

@@ -1,9 +1,9 @@
-todtap supply sensitivity, launch and chain in range A
+todtap supply sensitivity, launch and chain in both ranges
 
 * A clock edge runs through the launch block and the chain at 1.08 V and
 * again at 1.32 V. The chain is loaded by the tree, as in the macro.
 
-.param supply=1.08
+.param supply=1.08 use_b=0
 vdd vdd 0 {supply}
 iref 0 iref_pin 20u
 rref iref_pin 0 1meg
@@ -15,7 +15,7 @@ vclk clk_src 0 pwl(0 0 1n 0 1.1n {supply} 3.5n {supply} 3.6n 0 6n 0 6.1n {supply
 + 8.5n {supply} 8.6n 0 11n 0 11.1n {supply})
 xclk clk clk_src vdd 0 sg13g2_buf_4
 
-vrange range_src 0 0
+vrange range_src 0 {use_b*supply}
 xrange range_b range_src vdd 0 sg13g2_buf_4
 vmode mode_src 0 0
 xmode cal_mode mode_src vdd 0 sg13g2_buf_4
@@ -51,26 +51,79 @@ cload edge_out 0 30f
 
 .control
 set num_threads=1
-save v(clk) v(tap63)
+save v(clk) v(tap0) v(tap63)
 
-* delay from the clk pin to tap 63 at each supply end
-* Keep the first result as a string, because reset starts a new plot.
-tran 20p 30n
-meas tran low_supply trig v(clk) val=0.54 rise=3 targ v(tap63) val=0.54 rise=LAST
-let tap63_low_ns = low_supply*1e9
-set low_ns = "$&tap63_low_ns"
-alterparam supply=1.32
+* delays from the third clk rise to tap 0 and tap 63, range A at 1.08 V
+* Keep each result as a string, because reset starts a new plot.
+tran 20p 25n
+meas tran tap0_delay trig v(clk) val=0.54 rise=3 targ v(tap0) val=0.54 rise=LAST
+meas tran tap63_delay trig v(clk) val=0.54 rise=3 targ v(tap63) val=0.54 rise=LAST
+set a_low_0 = "$&tap0_delay"
+set a_low_63 = "$&tap63_delay"
 * print this analysis time before reset clears it; the script adds the prints
 rusage all
+
+* range A at 1.32 V
+alterparam supply=1.32
+reset
+tran 20p 25n
+meas tran tap0_delay trig v(clk) val=0.66 rise=3 targ v(tap0) val=0.66 rise=LAST
+meas tran tap63_delay trig v(clk) val=0.66 rise=3 targ v(tap63) val=0.66 rise=LAST
+set a_high_0 = "$&tap0_delay"
+set a_high_63 = "$&tap63_delay"
+rusage all
+
+* range B at 1.32 V
+alterparam use_b=1
 reset
 tran 20p 30n
-meas tran high_supply trig v(clk) val=0.66 rise=3 targ v(tap63) val=0.66 rise=LAST
+meas tran tap0_delay trig v(clk) val=0.66 rise=3 targ v(tap0) val=0.66 rise=LAST
+meas tran tap63_delay trig v(clk) val=0.66 rise=3 targ v(tap63) val=0.66 rise=LAST
+set b_high_0 = "$&tap0_delay"
+set b_high_63 = "$&tap63_delay"
+rusage all
 
-let tap63_high_ns = high_supply*1e9
-let tap63_change_pct = 100*abs($low_ns - tap63_high_ns)/(0.5*($low_ns + tap63_high_ns))
-echo "tap63_low_ns = $low_ns"
+* range B at 1.08 V
+alterparam supply=1.08
+reset
+tran 20p 30n
+meas tran tap0_delay trig v(clk) val=0.54 rise=3 targ v(tap0) val=0.54 rise=LAST
+meas tran tap63_delay trig v(clk) val=0.54 rise=3 targ v(tap63) val=0.54 rise=LAST
+let b_low_0 = tap0_delay
+let b_low_63 = tap63_delay
+
+* change over the mean, shift per mV of vdd, and 10 mV of ripple in LSB
+* The LSB is the mean tap-0 to tap-63 span over 63 at the two supply ends.
+let a_low_0 = $a_low_0
+let a_low_63 = $a_low_63
+let a_high_0 = $a_high_0
+let a_high_63 = $a_high_63
+let b_high_0 = $b_high_0
+let b_high_63 = $b_high_63
+let tap63_change_pct = 100*abs(a_low_63 - a_high_63)/(0.5*(a_low_63 + a_high_63))
+let tap63_b_change_pct = 100*abs(b_low_63 - b_high_63)/(0.5*(b_low_63 + b_high_63))
+let shift_a_ps_per_mv = (a_low_63 - a_high_63)*1e12/240
+let shift_b_ps_per_mv = (b_low_63 - b_high_63)*1e12/240
+let lsb_a_ps = ((a_low_63 - a_low_0) + (a_high_63 - a_high_0))/126*1e12
+let lsb_b_ps = ((b_low_63 - b_low_0) + (b_high_63 - b_high_0))/126*1e12
+let ripple_a_lsb = 10*abs(shift_a_ps_per_mv)/lsb_a_ps
+let ripple_b_lsb = 10*abs(shift_b_ps_per_mv)/lsb_b_ps
+let tap63_low_ns = a_low_63*1e9
+let tap63_high_ns = a_high_63*1e9
+let tap63_b_low_ns = b_low_63*1e9
+let tap63_b_high_ns = b_high_63*1e9
+echo "tap63_low_ns = $&tap63_low_ns"
 echo "tap63_high_ns = $&tap63_high_ns"
 echo "tap63_change_pct = $&tap63_change_pct"
+echo "tap63_b_low_ns = $&tap63_b_low_ns"
+echo "tap63_b_high_ns = $&tap63_b_high_ns"
+echo "tap63_b_change_pct = $&tap63_b_change_pct"
+echo "shift_a_ps_per_mv = $&shift_a_ps_per_mv"
+echo "shift_b_ps_per_mv = $&shift_b_ps_per_mv"
+echo "lsb_a_ps = $&lsb_a_ps"
+echo "lsb_b_ps = $&lsb_b_ps"
+echo "ripple_a_lsb = $&ripple_a_lsb"
+echo "ripple_b_lsb = $&ripple_b_lsb"
 rusage all
 .endc
 .end

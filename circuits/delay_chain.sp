@@ -4,14 +4,14 @@
 * output. Minimum length keeps the stack fast when the starve gates are fully
 * on, so the starve current and not the devices sets the delay.
 .subckt chain_inverter in out vbn vbp vdd vss
-* ten 1.2 um fingers, near the width of the bias's 1.4 um PMOS diode
+* ten 1.2 um fingers, twice the NMOS starve device like the bias's diodes
 xps p vbp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=10
 * twice the NMOS switch for mobility
 xpw out in p vdd sg13_lv_pmos w=2u l=0.13u
 * Wide enough to saturate the starve device early in the edge. Wider switches
 * load the previous node more than they gain, and every node's charge is power.
 xnw out in n vss sg13_lv_nmos w=1u l=0.13u
-* ten 0.6 um fingers, near the width of the bias's 0.7 um NMOS diode
+* ten 0.6 um fingers, the 10-cell trial's best span ratio
 xns n vbn vss vss sg13_lv_nmos w=6u l=0.13u ng=10
 .ends
 

@@ -10,8 +10,9 @@ period, so that your timer can turn a fraction of a period into a code.
 The clock enters the launch block and runs down the chain. A balanced tree
 of transmission gates passes the selected tap to an output buffer, and
 every tap reaches edge_out through an identical path. A mirror bias sets
-the starve current of every cell from the reference current iref. The
-range bit halves that current, so that range B covers one 100 MHz period
+the starve current of every cell from the reference current iref, less a
+share that rises with vdd, so that the line's delay holds over the supply
+range. The range bit halves that current, so that range B covers one 100 MHz period
 where range A covers one 200 MHz period. For calibration a SystemVerilog
 FSM launches single edges into the quiet line and binary-searches, with an
 arbiter, for the last tap that is no later than one period after tap 0.
@@ -74,6 +75,44 @@ divided by 63. The step depends on process, supply and temperature, which
 is why the macro reports taps per period. To place an edge at a fraction f
 of the period, use about f × taps, rounded, after a calibration at the
 present range and conditions.
+
+Supply sensitivity
+~~~~~~~~~~~~~~~~~~
+
+The supply bench times tap 63 from the clock's rising edge at 1.08 and
+1.32 V in both ranges at tt (launch block and extracted chain, loaded by
+the schematic tree). Supply ripple moves the edge by the shift per mV
+below, and the last column gives what 10 mV of ripple does in LSB, with
+the step taken as the tap-0 to tap-63 span over 63.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Tap 63 at 1.08 V
+     - Tap 63 at 1.32 V
+     - Change
+     - Shift per mV
+     - 10 mV of ripple
+   * - A
+     - 10.872 ns
+     - 10.102 ns
+     - 7.34 %
+     - 3.21 ps earlier
+     - 0.21 LSB
+   * - B
+     - 15.413 ns
+     - 15.477 ns
+     - 0.42 %
+     - 0.27 ps later
+     - 0.012 LSB
+
+Figures from ``signoff sim signoff/todtap.toml supply --corner tt`` on the
+commit that added the supply shunt; the bias, launch, tree and output
+buffer are schematics. In range A the line still gets faster as vdd
+rises, because the fixed part of each cell's delay falls with vdd faster
+than the shunt slows the starved part. In range B, at half the current,
+the two nearly cancel.
 
 Select changes
 ~~~~~~~~~~~~~~
@@ -337,15 +376,15 @@ Jitter
 ------
 
 An estimate from ngspice's small-signal noise analysis gives
-15.1 ps rms of jitter at tap 63 in range A at tt (``make jitter``, run
-outside CI on commit 010341b, schematic bias and the chain's extracted
-layout).
+20.7 ps rms of jitter at tap 63 in range A at tt (``make jitter``, run
+outside CI on the commit that added the supply shunt, schematic bias and
+the chain's extracted layout).
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so this is an estimate, not a simulated jitter. The bias rails
-give 15.0 ps of it: their noise, averaged over the line's flight time, is
-114 uV on vbn and 241 uV on vbp, mostly flicker noise of the mirror
+give 20.6 ps of it: their noise, averaged over the line's flight time, is
+159 uV on vbn and 300 uV on vbp, mostly flicker noise of the mirror
 devices, and it moves every cell together, so it adds linearly along the
-line. The 132 transitions of the line add 2.25 ps in quadrature, each
+line. The 132 transitions of the line add 2.50 ps in quadrature, each
 starve device's noise charge over one transition divided by its current.
 The switches, the wiring and the chain's own load on the rails are left
 out, the two rails are taken as fully correlated, and the noise band is

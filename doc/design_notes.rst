@@ -1506,3 +1506,305 @@ Cause: neither .ci/run nor the Makefile read the file.
 Fix: .ci/run prints signoff/pending before the tests, and fails if the
 file is missing. The clean-clone CI run of 190de64 printed it.
 
+
+Fixed and starved parts of the step
+-----------------------------------
+
+Failure: the stretch rows were missed with no analysis of the cell behind
+them. The architecture estimated the fixed part of the step (t0, the
+fully-on step) near 112 ps at ss and asked for about 45 ps to reach the
+120 ps step row, on the assumption that the starved part (ts) hardly
+moves over corners and doubles in range B.
+
+Cause: the estimate was fitted to span ratios, not measured. chain_ratio
+on the extracted chain (``signoff sim`` at each corner, commit 3e3704c)
+prints the range-A, range-B and fully-on steps (starve gates at the
+rails). Its taps carry the tree's gate load only, so its steps are about
+7% under linearity_a's. With ts_a = step_a - t0 and ts_b = step_b - t0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdd (V)
+     - t0 (ps)
+     - ts_a (ps)
+     - ts_b (ps)
+     - ts_b / ts_a
+   * - tt
+     - 1.08
+     - 99.1
+     - 46.3
+     - 109.8
+     - 2.37
+   * - tt
+     - 1.32
+     - 65.2
+     - 50.9
+     - 111.3
+     - 2.19
+   * - ss
+     - 1.08
+     - 125.5
+     - 40.9
+     - 101.6
+     - 2.48
+   * - ss
+     - 1.32
+     - 84.3
+     - 45.5
+     - 105.2
+     - 2.31
+   * - ff
+     - 1.08
+     - 78.0
+     - 48.5
+     - 109.0
+     - 2.25
+   * - ff
+     - 1.32
+     - 51.5
+     - 52.6
+     - 110.6
+     - 2.10
+   * - ss_cold
+     - 1.08
+     - 125.5
+     - 57.5
+     - 144.4
+     - 2.51
+   * - ss_cold
+     - 1.32
+     - 75.1
+     - 61.8
+     - 138.7
+     - 2.24
+
+t0 falls by a third to two fifths from 1.08 to 1.32 V, while ts rises by
+7 to 11% at a fixed current. t0 at ss and 1.08 V is 2.44 times t0 at ff and
+1.32 V, and range B
+doubles less than the current would suggest: ts_b is 2.1 to 2.5 times
+ts_a, because the slower starved ramp also leaves the switches longer in
+their linear region.
+
+Corrected estimate: with a fixed starve current, range B's shortest step
+(ff, 1.32 V) must be 173 ps for its 10.9 ns design target, so
+t0(ff) + 2.10 ts_a(ff) >= 173 ps, and ts_a at ss and 1.08 V is 0.78 of
+ts_a at ff and 1.32 V. The range-A step at ss is then about
+64 ps + 2.07 t0(ff), which meets 120 ps only for t0 under 27 ps at ff and
+66 ps at ss, half the measured 125.5 ps. The span-ratio target adds a
+second floor of its own: with ts_b = 2.48 ts_a at ss, a ratio of 1.3 needs
+ts_a >= 0.25 t0, so the step at ss is at least 1.25 t0(ss), 157 ps with
+today's cell.
+
+Short chain for the stretch rows
+--------------------------------
+
+Failure: every trial of the cell or the bias on the 64-cell extracted
+chain costs a redraw and several hundred CPU-s a corner, too slow for the
+attempts that the stretch rows need.
+
+Cause: the chain, the tree's loads and the extraction make up the macro's
+benches; a trial needs only the cell and the bias.
+
+Fix: benches/short_chain.sp holds three 13-cell chains of the chain's
+own cell and loads (range A, range B, starve gates at the rails) and
+measures the mean step over eight cells, rising and falling.
+scripts/short_chain.tcl runs it at the four corners of the lock and both
+supply ends (``make short-chain``, about 35 s on 8 cores) and scales each
+step by the macro's step over the built short chain's at the same corner,
+supply end and range (benches/short_chain_macro.txt, typed from the
+clean-clone CI run of 190de64 and chain_ratio on 3e3704c, and
+benches/short_chain_built.txt, written by the script on 3e3704c). The
+wire on each node was set by trial at tt: 0 fF gave range-A steps of 142.0
+and 116.7 ps at 1.08 and 1.32 V, 3 fF gave 185.3 and 153.6 ps, and 1 fF
+gave 156.5 and 129.0 ps against linearity_a's 156.7 and 126.1 ps. With
+1 fF the built short chain is within 5.6% of the macro's steps at every
+corner (largest at ff, 1.32 V, range B).
+
+Tap-63 delay over supply
+------------------------
+
+Failure: the supply row (stretch) read 21.96% at tt against 12% (tap63
+from clk, range A, 1.08 against 1.32 V, clean-clone CI run of 190de64).
+
+Cause: t0 falls with vdd and ts rises with it at a fixed current (see
+Fixed and starved parts of the step).
+
+Attempts on the short chain, figures scaled to the macro (supply change
+at tt, range B's shortest span, range A's longest span, lowest span
+ratio, range-A step at ss):
+
+1. Longer starve devices (0.26 um, NMOS 12 um and PMOS 24 um) with the
+   bias refitted (diodes 2.1 and 4.2 um at 0.26 um), so that ts is a larger
+   share: 22.93%, 10.86 ns, 12.75 ns, 1.358, 183.9 ps. ts became flat
+   with vdd but t0 still fell, and two design targets failed.
+2. A triode NMOS (0.3/5 um, gate at vdd) from vbn to vss that takes a
+   current rising with vdd from the reference, diodes 0.37 um: 10.63%,
+   10.40 ns, 1.232 lowest ratio (ss, 1.08 V). The shunt is weaker when
+   hot and strong at ff, so ff at 1.32 V became the slowest condition and
+   range B's span and the span ratio failed their targets.
+3. A resistor-fed shunt mirror: a high-ohmic poly resistor from vdd into
+   an NMOS diode, mirrored onto vbn, so the shunt follows vdd minus a
+   gate voltage and the poly's negative temperature coefficient makes it
+   larger when hot. Short-length mirrors with diodes of 0.37 to 0.47 um
+   and 40 to 50 um of resistor gave 1.6 to 12.6%. The 2/2 um and 4/2 um
+   mirror, long for matching, with diodes and resistor swept:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Diode (um)
+        - Resistor (um)
+        - Supply (%)
+        - B shortest (ns)
+        - A longest (ns)
+        - Ratio
+        - Step at ss (ps)
+      * - 0.31
+        - 50
+        - 1.93
+        - 12.29
+        - 11.50
+        - 1.289
+        - not recorded
+      * - 0.40
+        - 60
+        - 6.62
+        - 13.66
+        - 11.35
+        - 1.334
+        - 176.4
+      * - 0.40
+        - 65
+        - 9.38
+        - 13.23
+        - 11.21
+        - 1.323
+        - 173.6
+      * - 0.42
+        - 60
+        - 5.85
+        - 14.20
+        - 11.60
+        - 1.349
+        - 179.8
+      * - 0.42
+        - 65
+        - 8.60
+        - 13.75
+        - 11.45
+        - 1.338
+        - 176.8
+      * - 0.44
+        - 60
+        - 5.14
+        - 14.75
+        - 11.85
+        - 1.363
+        - 183.3
+      * - 0.45
+        - 75
+        - 11.39
+        - 13.54
+        - 11.57
+        - 1.342
+        - 176.9
+      * - 0.50
+        - 75
+        - 9.82
+        - 14.68
+        - 12.17
+        - 1.375
+        - not recorded
+
+Fix: the bias takes attempt 3 with 0.42 um diodes (PMOS diode 0.84 um)
+and 60 um of resistor (120 squares). The shunt is 8.9, 10.1 and 11.3 uA
+at tt and 1.08, 1.2 and 1.32 V, about half the reference. The kit's
+resistor model keeps its temperature coefficient (195 kOhm at 27 C,
+226 kOhm at -40 C, 155 kOhm at 125 C in an operating point at the typical
+resistor corner) and makes noise: a noise analysis of the bias at tt lists
+its body thermal and 1/f noise among the contributions at vbn. With the
+extracted chain, ``signoff sim`` at tt gives 7.34% on the supply bench in
+range A (10.87 and 10.10 ns) and 0.42% in range B, and 0.730 mW on the
+power bench; chain_ratio at the four corners gives a lowest span ratio of
+1.342 (ss, 1.08 V). The
+bias rows hold at every corner (bias_ratio_n 0.523 to 0.545, bias_ratio_p
+0.544 to 0.590, settling 169 to 217 ns), but the shunt lowers the starve
+current at ff and 1.32 V, where the mirror's drain-voltage errors weigh
+most: the N to P balance of the design review's R1 test moved from +18.7%
+to +29.3% worst (ff, range B) and from -14.1% to -18.7% (ss_cold, range A).
+The jitter estimate (``make jitter``, tt) rose from 15.1 to 20.7 ps rms,
+because the starve current is now about half of the reference while the
+reference diode and the shunt both add their noise. A shunt with a second
+diode over its resistor's lower end (40 um, diodes 0.50 um) takes 8.2
+instead of 10.1 uA at tt and gave 19.1 ps, 5.45% on the supply and a
+longest range-A span of 11.75 ns on the short chain; it was not taken,
+because it leaves 0.25 ns to the 12 ns target against 0.40 ns.
+The mismatch record (Range-A span over 13 ns with mismatch) was not run
+again. The shunt mirror's long devices keep its own mismatch small, but
+the reference diode is 0.42 um wide instead of 0.7 um.
+
+Design review R27, on the short chain at tt without scaling (range-A and
+range-B steps at 1.08 and 1.32 V, and the change over their mean):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share of the starve current
+     - Range A (ps)
+     - Change A
+     - Range B (ps)
+     - Change B
+   * - none (bias of 3e3704c)
+     - 156.5, 129.0
+     - 19.25%
+     - 231.0, 201.3
+     - 13.7%
+   * - rising with vdd (60 um resistor from vdd into vbn)
+     - 149.2, 117.8
+     - 23.48%
+     - 214.1, 178.7
+     - 18.0%
+   * - falling with vdd (the adopted shunt)
+     - 161.1, 155.7
+     - 3.45%
+     - 235.3, 244.3
+     - -3.7%
+
+The rising share made the change larger and shortened range B to 10.31 ns
+scaled (ss_cold, 1.32 V), under its 10.9 ns target, as the review
+expected.
+
+Range-A step at ss
+------------------
+
+Failure: the step row (stretch) read 178.3 ps at ss against 120 ps.
+
+Cause: t0 at ss is 125.5 ps, more than the row, and the span-ratio target
+puts the step at no less than 1.25 t0 (see Fixed and starved parts of the
+step).
+
+Attempts on the short chain with the adopted bias, figures scaled to the
+macro:
+
+1. Lighter nodes: the tap buffer's first stage and the inner node's dummy
+   load at the kit's smallest widths (0.15 and 0.3 um): t0 at ss fell from
+   125.5 to 118.3 ps and the step to 169.0 ps, with every design target
+   held (range B 13.21 ns shortest). Raising the current until range B
+   reached 10.9 ns would give about 156 ps and a span ratio of about 1.27,
+   under its target.
+2. Smaller switches (NMOS 0.6 um, PMOS 1.2 um): t0 at ss rose to 139.4 ps
+   and the step was 171.2 ps, with a span ratio of 1.212 (ss, 1.08 V).
+3. One starved inverter a tap instead of two, so t0 halves: with the
+   current lowered to bring range B back (diodes 0.76 um), 123.1 ps at ss
+   with range B 11.32 ns at its shortest, range A 8.26 ns at its longest
+   and a lowest ratio of 1.505. Range B at exactly 10.9 ns would give
+   about 120 ps with no margin. Such a chain inverts every other tap, so
+   the tree would need an inverting path for odd taps and the duty cycle
+   would carry the N to P imbalance at every other code; it was not
+   taken further.
+
+Fix: none. The row is out of reach with a two-inverter cell, and only a
+one-inverter tap with a different tree approaches it. The best figure of
+the product stands in signoff/pending.

@@ -240,6 +240,7 @@ leave it within one line span (at most 13 ns in range A).
 | `make tree-timing` | runs the tree's delays, skew, edges and power at codes 0, 21, 42 and 63, at tt, ss and ff, outside CI |
 | `make power-b` | runs the power bench in range B at 100 MHz, outside CI |
 | `make jitter` | estimates the jitter of tap 63 from .noise, outside CI |
+| `make short-chain` | runs the 13-cell trial chains of the bias and the cell at every corner and supply end, scaled to the macro, outside CI |
 | `make plots PLOT_LABEL="..."` | draws the datasheet's curves into doc/ from a finished sign-off run (needs gnuplot) |
 
 The project needs `signoff`, the sign-off tool installed on the machine,
