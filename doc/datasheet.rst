@@ -107,8 +107,8 @@ the step taken as the tap-0 to tap-63 span over 63.
      - 0.27 ps later
      - 0.012 LSB
 
-Figures from ``signoff sim signoff/todtap.toml supply --corner tt`` on the
-commit that added the supply shunt; the bias, launch, tree and output
+Figures from ``signoff sim signoff/todtap.toml supply --corner tt`` on
+commit f693a3c; the bias, launch, tree and output
 buffer are schematics. In range A the line still gets faster as vdd
 rises, because the fixed part of each cell's delay falls with vdd faster
 than the shunt slows the starved part. In range B, at half the current,
@@ -377,7 +377,7 @@ Jitter
 
 An estimate from ngspice's small-signal noise analysis gives
 20.7 ps rms of jitter at tap 63 in range A at tt (``make jitter``, run
-outside CI on the commit that added the supply shunt, schematic bias and
+outside CI on commit f693a3c, schematic bias and
 the chain's extracted layout).
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so this is an estimate, not a simulated jitter. The bias rails

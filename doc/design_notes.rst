@@ -1741,9 +1741,16 @@ diode over its resistor's lower end (40 um, diodes 0.50 um) takes 8.2
 instead of 10.1 uA at tt and gave 19.1 ps, 5.45% on the supply and a
 longest range-A span of 11.75 ns on the short chain; it was not taken,
 because it leaves 0.25 ns to the 12 ns target against 0.40 ns.
-The mismatch record (Range-A span over 13 ns with mismatch) was not run
-again. The shunt mirror's long devices keep its own mismatch small, but
-the reference diode is 0.42 um wide instead of 0.7 um.
+With the shunt, the ten mismatch samples of range A at ss_cold
+(``signoff sim datasheet/mismatch.toml linearity_a --corner ss_cold
+--samples 10`` on commit f693a3c, without KLU) span 10.54 to 13.14 ns
+(sigma 0.78 ns) at 1.08 V, against up to 13.89 ns before: sample 4 is
+still over 13 ns (Range-A span over 13 ns with mismatch). INL at ss_cold
+is at most 0.194 LSB. In ``signoff sim`` at ff with KLU, as CI runs it,
+inl_a rose from 0.318 to 0.422 LSB and inl_b from 0.375 to 0.590 LSB
+(sample 8), inside the 1.0 LSB design target. The same KLU settings at
+ss_cold, a corner that CI does not run with mismatch, found no operating
+point for two samples of range A and one of range B.
 
 Design review R27, on the short chain at tt without scaling (range-A and
 range-B steps at 1.08 and 1.32 V, and the change over their mean):

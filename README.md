@@ -29,7 +29,8 @@ rises monotonically with the code.
 ```
 
 A mirror bias sets the starve current of every cell from the reference
-current. The range bit halves the mirror ratio, so range B covers one
+current, less a shunt that rises with vdd, so that the line's delay holds
+over the supply range. The range bit halves the mirror ratio, so range B covers one
 100 MHz period where range A covers one 200 MHz period. For calibration
 the FSM runs six trials of three clock periods each, one launch edge per
 trial into a quiet line, and binary-searches for the last tap whose delay
