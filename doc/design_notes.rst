@@ -663,7 +663,9 @@ Cause: mismatch of the starve devices moves the span by about 0.8 ns
 
 Fix: none yet. The design review's hand check found that a trial of
 three periods clears a line of up to 13.3 ns, so such a sample could read
-an edge left from the previous launch. calib_a has not been run
+an edge left from the previous launch. With the supply shunt (Tap-63
+delay over supply) the nominal span fell to 11.65 ns and sample 4 to
+13.14 ns, the only sample still over 13 ns. calib_a has not been run
 with mismatch at ss_cold. The case stands in signoff/pending.
 
 Model's arbiter unknown after reset
@@ -1734,6 +1736,7 @@ bias rows hold at every corner (bias_ratio_n 0.523 to 0.545, bias_ratio_p
 current at ff and 1.32 V, where the mirror's drain-voltage errors weigh
 most: the N to P balance of the design review's R1 test moved from +18.7%
 to +29.3% worst (ff, range B) and from -14.1% to -18.7% (ss_cold, range A).
+
 The jitter estimate (``make jitter``, tt) rose from 15.1 to 20.7 ps rms,
 because the starve current is now about half of the reference while the
 reference diode and the shunt both add their noise. A shunt with a second
@@ -1741,6 +1744,7 @@ diode over its resistor's lower end (40 um, diodes 0.50 um) takes 8.2
 instead of 10.1 uA at tt and gave 19.1 ps, 5.45% on the supply and a
 longest range-A span of 11.75 ns on the short chain; it was not taken,
 because it leaves 0.25 ns to the 12 ns target against 0.40 ns.
+
 With the shunt, the ten mismatch samples of range A at ss_cold
 (``signoff sim datasheet/mismatch.toml linearity_a --corner ss_cold
 --samples 10`` on commit f693a3c, without KLU) span 10.54 to 13.14 ns
@@ -1751,6 +1755,10 @@ inl_a rose from 0.318 to 0.422 LSB and inl_b from 0.375 to 0.590 LSB
 (sample 8), inside the 1.0 LSB design target. The same KLU settings at
 ss_cold, a corner that CI does not run with mismatch, found no operating
 point for two samples of range A and one of range B.
+
+The supply bench now times range B as well, for the datasheet's
+shift per mV, so it runs four transients instead of two (341 against
+167 CPU-s at tt), and range A's two end at 25 ns instead of 30 ns.
 
 Design review R27, on the short chain at tt without scaling (range-A and
 range-B steps at 1.08 and 1.32 V, and the change over their mean):
@@ -1779,8 +1787,9 @@ range-B steps at 1.08 and 1.32 V, and the change over their mean):
      - 235.3, 244.3
      - -3.7%
 
-The rising share made the change larger and shortened range B to 10.31 ns
-scaled (ss_cold, 1.32 V), under its 10.9 ns target, as the review
+The rising share made the change larger and shortened range B at ff and
+1.32 V to 9.76 ns scaled to the macro (10.31 ns on the short chain
+itself), under its 10.9 ns target and the row's 10.4 ns, as the review
 expected.
 
 Range-A step at ss

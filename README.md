@@ -101,9 +101,11 @@ the other blocks' schematics, without KLU, with which some of them found
 no operating point), converged in all sixty runs and
 gave at most 0.281 LSB in range A and 0.340 LSB in range B (tt, sample 8
 in both), under the ff figures (design notes, Mismatch samples at tt, ss
-and ss_cold). In that record range A at ss_cold spans up to 13.89 ns,
-over the 13 ns that the project's row span_a_max holds on the nominal
-circuit; signoff/pending lists it.
+and ss_cold). In that record range A at ss_cold spans up to 13.89 ns.
+With the supply shunt, range A's ten samples at ss_cold, run again on
+commit f693a3c, span up to 13.14 ns (sample 4), still over the 13 ns that
+the project's row span_a_max holds on the nominal circuit;
+signoff/pending lists it.
 
 The flow bench counts the router's DRC report and every marker of the
 kit's KLayout deck except its density and coverage rules. Those give 15
