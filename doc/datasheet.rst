@@ -108,7 +108,8 @@ the step taken as the tap-0 to tap-63 span over 63.
      - 0.012 LSB
 
 Figures from ``signoff sim signoff/todtap.toml supply --corner tt`` on
-commit f693a3c; the bias, launch, tree and output
+commit f693a3c, and the same to the digits given in the clean-clone CI
+run of 4dbe5cb; the bias, launch, tree and output
 buffer are schematics. In range A the line still gets faster as vdd
 rises, because the fixed part of each cell's delay falls with vdd faster
 than the shunt slows the starved part. In range B, at half the current,
@@ -179,7 +180,7 @@ and edges already in the line leave it within one line span (at most
 If the whole line is shorter than one period, the search finds every tap
 early and returns 63. A code of 63 therefore means that the line spans at
 most one period, not that it spans exactly one. Range A spans at least
-7.15 ns (ff, 1.32 V) and range B at least 11.23 ns, so at the intended
+9.32 ns (ss_cold, 1.32 V) and range B at least 14.21 ns (ss_cold, 1.32 V), so at the intended
 clock rates a calibration returns a code under 63 at every corner.
 
 Range change
@@ -187,7 +188,7 @@ Range change
 
 A change of range_b moves the starve rails vbn and vbp, and delays are
 valid only when they have settled. The bias bench gives a settling time of
-at most 127 ns to within 0.5 mV. Wait 0.2 us after range_b changes, then
+at most 217 ns to within 0.5 mV (ss). Wait 0.3 us after range_b changes, then
 calibrate. The taps of the other range are not valid.
 
 Reset and power-up
@@ -212,7 +213,7 @@ source is the simulated view: the delay chain with its replica head is its
 drawn layout, a capacitance-only extraction made by Magic, and every other
 block is its hand-written schematic. Model figures come from the timed
 SystemVerilog model, with delays taken from those views at the same
-corner. Unless a row says otherwise, the figures come from the clean-clone CI run of commit 190de64 on 2026-12-24, and
+corner. Unless a row says otherwise, the figures come from the clean-clone CI run of commit 4dbe5cb on 2026-12-25, and
 the worst corner is given.
 
 .. list-table::
@@ -231,17 +232,17 @@ the worst corner is given.
      - extracted chain, other blocks schematic
    * - span_a: range A, tap 0 to tap 63, both supply ends
      - at least 5.2 ns
-     - 7.173 ns (ff, 1.32 V)
+     - 9.317 ns (ss_cold, 1.32 V)
      - every
      - extracted chain, other blocks schematic
    * - span_b: range B, tap 0 to tap 63, both supply ends
      - at least 10.4 ns
-     - 11.282 ns (ff, 1.32 V)
+     - 14.211 ns (ss_cold, 1.32 V)
      - every
      - extracted chain, other blocks schematic
    * - dnl_a: DNL at the tap nodes, range A
      - within 0.5 LSB
-     - 0.0098 LSB (ff)
+     - 0.0084 LSB (ff)
      - every
      - extracted chain, other blocks schematic
    * - dnl_b: DNL at the tap nodes, range B
@@ -251,42 +252,42 @@ the worst corner is given.
      - extracted chain, other blocks schematic
    * - inl_a: end-point INL, range A, ten mismatch samples
      - within 1.5 LSB
-     - 0.318 LSB (sample 8)
+     - 0.422 LSB (sample 8)
      - ff
      - extracted chain, other blocks schematic
    * - inl_b: end-point INL, range B, ten mismatch samples
      - within 1.5 LSB
-     - 0.375 LSB (sample 8)
+     - 0.590 LSB (sample 8)
      - ff
      - extracted chain, other blocks schematic
    * - duty_c0, duty_c32, duty_c63: duty at codes 0, 32 and 63, 50 % clock
      - 46 to 54 %
-     - 48.25 % (code 63, ss_cold) to 50.35 % (code 0, ss)
+     - 48.23 % (code 63, ss_cold) to 50.77 % (code 63, ff)
      - every
      - extracted chain, other blocks schematic
    * - cal_a: range A calibration code minus the ideal code
      - within 1 tap
-     - 0 (codes 36 tt, 28 ss, 43 ff, 25 ss_cold)
+     - 0 (codes 33 tt, 27 ss, 30 ff, 27 ss_cold)
      - every
      - extracted chain, other blocks schematic, FSM in d_cosim
    * - cal_b: range B calibration code minus the ideal code
      - within 1 tap
-     - 0 (code 48)
+     - 1 (code 44 against 43)
      - tt
      - extracted chain, other blocks schematic, FSM in d_cosim
    * - power: range A, 200 MHz, code 32, calibration idle
      - at most 1.0 mW
-     - 0.737 mW
+     - 0.730 mW
      - tt
      - extracted chain, other blocks schematic
    * - model_span_a: model against transistors, range-A span at edge_out
      - within 3 %
-     - 0.24 % (ff)
+     - 0.42 % (ff)
      - every
      - model, and the whole circuit (extracted chain, other blocks schematic)
    * - model_duty_min, model_duty_max: duty at every code, both ranges
      - 46 to 54 %
-     - 48.48 % to 50.62 % (ss_cold)
+     - 48.51 % (ss_cold) to 50.95 % (ff)
      - every
      - model
    * - logic_bench: failures of the FSM's self-checking bench around the model
@@ -316,12 +317,12 @@ the worst corner is given.
      - stock OpenROAD flow
    * - supply_tap63 (stretch): tap-63 delay change over the supply range
      - at most 12 %
-     - 21.96 %, missed
+     - 7.34 %, met
      - tt
      - extracted chain, other blocks schematic
    * - step_a_slow (stretch): range-A step at the slow corner
      - at most 120 ps
-     - 178.3 ps, missed
+     - 179.8 ps, missed
      - ss
      - extracted chain, other blocks schematic
 
@@ -331,9 +332,9 @@ Taps per period
 taps is the last tap whose delay from tap 0 is at most one period, 5 ns in
 range A and 10 ns in range B. The model bench computes it at every corner
 from the block runs (extracted chain, other blocks schematic), in the
-clean-clone CI run of commit 190de64, and the calibration benches of that
-run (range A at every corner,
-range B at tt) return the same codes with the whole circuit and the FSM.
+clean-clone CI run of commit 4dbe5cb, and the calibration benches of that
+run (range A at every corner, range B at tt) return the same codes with
+the whole circuit and the FSM.
 
 .. list-table::
    :header-rows: 1
@@ -343,33 +344,34 @@ range B at tt) return the same codes with the whole circuit and the FSM.
      - Range B, 10 ns
      - Calibration, range A
    * - tt (1.2 V, 27 C)
-     - 36
-     - 48
-     - 36 (range B: 48)
-   * - ss (1.08 V, 125 C)
-     - 28
-     - 40
-     - 28
-   * - ff (1.32 V, -40 C)
+     - 33
      - 44
-     - 56
-     - 43
+     - 33 (range B: 44)
+   * - ss (1.08 V, 125 C)
+     - 27
+     - 41
+     - 27
+   * - ff (1.32 V, -40 C)
+     - 30
+     - 37
+     - 30
    * - ss_cold (1.08 V, -40 C)
-     - 25
-     - 34
-     - 25
+     - 27
+     - 38
+     - 27
 
-At ff the model's tap 44 and the calibration's 43 lie within the row's
-one tap: the line crosses one period close to tap 44 there, and the two
-benches see the arbiter's decision from different views.
+In range B at tt the FSM returns 44 and the calibration bench's ideal
+code, taken from the tap times of its own run, is 43: tap 44 reached the
+tree 0.9 ps after one period, well inside the arbiter's offset, and the
+row allows one tap.
 
 Power
 -----
 
 The power row holds range A at 200 MHz with code 32 selected and
-calibration idle (tt, 1.2 V, 27 C): 0.737 mW. In range B at 100 MHz,
-code 32, the macro draws 0.382 mW (``make power-b``, run outside CI on
-commit 701ae40, extracted chain). The reference current is counted as
+calibration idle (tt, 1.2 V, 27 C): 0.730 mW. In range B at 100 MHz,
+code 32, the macro draws 0.381 mW (``make power-b``, run outside CI on
+commit 4dbe5cb, extracted chain, other blocks schematic). The reference current is counted as
 drawn from vdd. The FSM's own power is not included.
 
 Jitter
@@ -508,7 +510,7 @@ Curves
 ------
 
 The curves are drawn by ``make plots`` (scripts/plots.tcl with gnuplot)
-from the run folders of the clean-clone CI run of commit 3dca9d5 on 2026-12-24. Each plot names that run and its source in
+from the run folders of the clean-clone CI run of commit 4dbe5cb on 2026-12-25. Each plot names that run and its source in
 its title.
 
 .. figure:: delay_a.png

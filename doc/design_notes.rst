@@ -1497,6 +1497,17 @@ and already take a 20 ps step; function and duty are whole-circuit runs
 over several bursts or periods. The figure stands in signoff/pending as
 ``ci_cpu_budget``.
 
+The clean-clone CI run of 4dbe5cb, with the supply shunt and the longer
+supply bench, took 19,550 CPU-s (19,476 user, 74 system) and 2,833 s,
+under the budget. To see whether the benches had got cheaper,
+linearity_a and function at tt were run side by side on one machine from
+clones of 190de64 and 4dbe5cb (``signoff sim`` under ``/usr/bin/time``,
+four runs at once): 815 and 448 s of user time on 190de64, 835 and 461 s
+on 4dbe5cb. The benches cost the same, so the 4,571 CPU-s between the
+two CI runs come from the machine or its load, which were not recorded
+for the earlier run. The row stays open: the same benches held the
+budget on one machine and missed it on another.
+
 Open items not printed by CI
 ----------------------------
 
@@ -1824,3 +1835,25 @@ macro:
 Fix: none. The row is out of reach with a two-inverter cell, and only a
 one-inverter tap with a different tree approaches it. The best figure of
 the product stands in signoff/pending.
+
+Rise-minus-fall span with the supply shunt
+------------------------------------------
+
+Failure: in the clean-clone CI run of 4dbe5cb the chain's rise-minus-fall
+span in range B at ff reached -370 ps on mismatch sample 3 (-158 ps
+without mismatch), where the CI run of 2fb1902, before the shunt, gave
+181 ps on sample 2. At code 63 that moves edge_out's duty from its value
+at code 0 by 3.7% of the 100 MHz period. Range A gave 132 ps (sample 2,
+2.6% of the 5 ns period) and 97 ps without mismatch (ss_cold, 1.08 V).
+The README had given the 181 ps as under 0.5% of duty; it is 1.8%, and
+the README now gives the span over the period.
+
+Cause: not isolated. The shunt lowers the starve current most at ff and
+1.32 V, so the starve devices there run at less overdrive and their
+mismatch moves the N and P halves of each cell further apart (the design
+review's R1 balance moved to +29.3% at ff in range B).
+
+Fix: none yet. The duty rows hold range A without mismatch, and the
+model's duty rows, every code in both ranges, are nominal; no bench runs
+duty in range B with mismatch. The figures are printed by the linearity
+benches in every CI run.

@@ -254,11 +254,12 @@ table.
        four-channel version, with no cap on one run. A 2-core machine
        cannot land CI.
      - ``.ci/run`` prints the CPU time of every tool it starts, and the
-       README's CPU table, from the clean-clone run of 190de64, lists each
+       README's CPU table, from the clean-clone run of 4dbe5cb, lists each
        bench's runs and printed cpu_s, the planted faults, a Total and the
        wall time. The printed cpu_s are elapsed analysis times (design
-       notes, Bench CPU figures are elapsed time). The Total, 24,121
-       CPU-s, is over the 22,000 and stands in signoff/pending.
+       notes, Bench CPU figures are elapsed time). The Total was 24,121
+       CPU-s in the run of 190de64 and 19,550 in that of 4dbe5cb, with
+       benches of the same cost, so it stands in signoff/pending.
    * - R24
      - The function bench cannot also carry the duty rows. Its two-cycle
        bursts give two rises of edge_out per code where the duty script
@@ -298,6 +299,11 @@ table.
      - minor
      - The lever is a larger starved share of the step or a current that
        falls as vdd rises.
-     - Not built yet: a 10-cell trial at tt at both supply ends with and
-       without the share, recorded in the design notes with the supply
-       row's attempts.
+     - The short chain at tt at both supply ends, with no share, with a
+       share rising with vdd (a 60 um resistor from vdd into vbn) and with
+       the adopted shunt, which takes a share falling with vdd, is
+       recorded in the design notes (Tap-63 delay over supply, Design
+       review R27): the rising share made the range-A change larger
+       (23.5 % against 19.3 %) and shortened range B at ff and 1.32 V
+       under its target. With the shunt, supply_tap63 read 7.34 % in the
+       clean-clone CI run of 4dbe5cb.

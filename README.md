@@ -47,15 +47,15 @@ the curves.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of
-commit 190de64 on 2026-12-24, with an empty HOME (`signoff run` of
+commit 4dbe5cb on 2026-12-25, with an empty HOME (`signoff run` of
 signoff/todtap.toml and signoff/delay_chain.toml side by side). Every
-gating row was met (the two stretch rows, which gate nothing, were
-missed) and every planted fault was caught in that run, and both
-configurations ended in SIGNOFF PASS. Every row's figure is within a
-tenth of its margin of the clean-clone run of commit 3dca9d5, the run
-before the benches were shortened (design notes, CPU time cut of the
-benches). The clean-clone run of d8b3d49, with the same circuits and
-benches, gave the same figures to the digits given here. The delay chain with its replica
+gating row was met (of the two stretch rows, which gate nothing, the
+supply row was met and the step row missed) and every
+planted fault was caught in that run, and both configurations ended in
+SIGNOFF PASS. That commit has the bias's supply shunt (design notes,
+Tap-63 delay over supply), which moved the spans, the duty and the
+mismatch figures from those of the clean-clone run of 190de64, the run
+before it. The delay chain with its replica
 head is simulated from its drawn layout: a capacitance-only extraction made
 by Magic with the parallel fingers of each device merged. Every other
 block is its hand-written schematic. Each bench runs at every corner (tt;
@@ -67,25 +67,25 @@ not built yet, are listed in signoff/pending.
 | Row | Bench | Limit | Figure (where worst) | Source | Status |
 |---|---|---|---|---|---|
 | function_tt, function: output edges missing or out of code order | function | 0 | 0 at every corner | extracted chain, other blocks schematic | met |
-| span_a, range A tap 0 to tap 63, both supply ends | linearity_a | at least 5.2 ns | 7.17 ns (ff, 1.32 V) | extracted chain, other blocks schematic | met |
-| span_b, range B tap 0 to tap 63, both supply ends | linearity_b | at least 10.4 ns | 11.28 ns (ff, 1.32 V) | extracted chain, other blocks schematic | met |
-| dnl_a, DNL at the tap nodes | linearity_a | at most 0.5 LSB | 0.010 LSB (ff) | extracted chain, other blocks schematic | met |
+| span_a, range A tap 0 to tap 63, both supply ends | linearity_a | at least 5.2 ns | 9.32 ns (ss_cold, 1.32 V) | extracted chain, other blocks schematic | met |
+| span_b, range B tap 0 to tap 63, both supply ends | linearity_b | at least 10.4 ns | 14.21 ns (ss_cold, 1.32 V) | extracted chain, other blocks schematic | met |
+| dnl_a, DNL at the tap nodes | linearity_a | at most 0.5 LSB | 0.008 LSB (ff) | extracted chain, other blocks schematic | met |
 | dnl_b, DNL at the tap nodes | linearity_b | at most 0.5 LSB | 0.008 LSB (ff) | extracted chain, other blocks schematic | met |
-| inl_a, INL, end-point fit, ten mismatch samples | linearity_a | at most 1.5 LSB | 0.32 LSB (ff, sample 8) | extracted chain, other blocks schematic | met at the tap nodes |
-| inl_b, INL, end-point fit, ten mismatch samples | linearity_b | at most 1.5 LSB | 0.38 LSB (ff, sample 8) | extracted chain, other blocks schematic | met at the tap nodes |
-| duty_c0, duty_c32, duty_c63 | duty | 46 to 54 % | 48.2 % (code 63, ss_cold) to 50.3 % (code 0, ss) | extracted chain, other blocks schematic | met |
-| cal_a, range A calibration error | calib_a | within 1 tap | 0 at every corner (codes 36 tt, 28 ss, 43 ff, 25 ss_cold) | extracted chain, other blocks schematic | met |
-| cal_b, range B calibration error | calib_b | within 1 tap, tt | 0 (code 48, tt) | extracted chain, other blocks schematic | met |
-| power, range A, 200 MHz, code 32 | power | at most 1.0 mW | 0.737 mW (tt) | extracted chain, other blocks schematic | met |
-| model_span_a, model against transistors, range-A span at edge_out | model | within 3 % | 0.24 % (ff) | model, and the whole circuit (extracted chain, other blocks schematic) | met |
-| model_duty_min, model_duty_max, every code, both ranges | model | 46 to 54 % | 48.48 % to 50.62 % (ss_cold) | model | met |
+| inl_a, INL, end-point fit, ten mismatch samples | linearity_a | at most 1.5 LSB | 0.42 LSB (ff, sample 8) | extracted chain, other blocks schematic | met at the tap nodes |
+| inl_b, INL, end-point fit, ten mismatch samples | linearity_b | at most 1.5 LSB | 0.59 LSB (ff, sample 8) | extracted chain, other blocks schematic | met at the tap nodes |
+| duty_c0, duty_c32, duty_c63 | duty | 46 to 54 % | 48.2 % (code 63, ss_cold) to 50.8 % (code 63, ff) | extracted chain, other blocks schematic | met |
+| cal_a, range A calibration error | calib_a | within 1 tap | 0 at every corner (codes 33 tt, 27 ss, 30 ff, 27 ss_cold) | extracted chain, other blocks schematic | met |
+| cal_b, range B calibration error | calib_b | within 1 tap, tt | 1 (code 44 against 43, tt) | extracted chain, other blocks schematic | met |
+| power, range A, 200 MHz, code 32 | power | at most 1.0 mW | 0.730 mW (tt) | extracted chain, other blocks schematic | met |
+| model_span_a, model against transistors, range-A span at edge_out | model | within 3 % | 0.42 % (ff) | model, and the whole circuit (extracted chain, other blocks schematic) | met |
+| model_duty_min, model_duty_max, every code, both ranges | model | 46 to 54 % | 48.51 % (ss_cold) to 50.95 % (ff) | model | met |
 | logic_bench, failures of the FSM's self-checking bench around the model | logic | 0 | 0 | model and RTL in Icarus | met |
 | logic_reset, unknown outputs after reset | logic | 0 | 0 | model and RTL in Icarus | met |
 | flow_drc, routing and DRC violations of the FSM's block | flow | 0 | 0 (15 density markers not counted, see below) | stock OpenROAD flow | met |
 | flow_setup, worst setup slack, slow and fast, 5 % derate | flow | at least 0 | 0.196 ns | stock OpenROAD flow | met |
 | flow_hold, worst hold slack, slow and fast, 5 % derate | flow | at least 0 | 0.096 ns | stock OpenROAD flow | met |
-| step_a_slow, range-A step (stretch) | linearity_a | at most 120 ps | 178.3 ps (ss) | extracted chain, other blocks schematic | stretch, missed |
-| supply_tap63, tap-63 delay change over supply (stretch) | supply | at most 12 % | 21.96 % (tt) | extracted chain, other blocks schematic | stretch, missed |
+| step_a_slow, range-A step (stretch) | linearity_a | at most 120 ps | 179.8 ps (ss) | extracted chain, other blocks schematic | stretch, missed |
+| supply_tap63, tap-63 delay change over supply (stretch) | supply | at most 12 % | 7.34 % (tt) | extracted chain, other blocks schematic | stretch, met |
 
 INL is taken at the tap nodes. At mux_out, where each code also passes
 its own tree path, all twenty fixed-seed samples at ff have run outside
@@ -118,14 +118,14 @@ Rows of the project's own configurations, for the design review:
 
 | Row | Bench | Limit | Figure (where worst) | Source | Status |
 |---|---|---|---|---|---|
-| span_ratio, range-B step over range-A step, both supply ends | chain_ratio | at least 1.2 | 1.364 (ss, 1.08 V) | extracted chain, other blocks schematic | met |
-| span_a_max, range A tap 0 to tap 63, both supply ends | linearity_a | at most 13 ns | 12.40 ns (ss_cold, 1.08 V) | extracted chain, other blocks schematic | met |
-| read_margin, reference arrival to the FSM's read | calib_a | at least 1 ns | 2.74 ns (ss_cold) | extracted chain, other blocks schematic | met |
+| span_ratio, range-B step over range-A step, both supply ends | chain_ratio | at least 1.2 | 1.342 (ss, 1.08 V) | extracted chain, other blocks schematic | met |
+| span_a_max, range A tap 0 to tap 63, both supply ends | linearity_a | at most 13 ns | 11.65 ns (ss_cold, 1.08 V) | extracted chain, other blocks schematic | met |
+| read_margin, reference arrival to the FSM's read | calib_a | at least 1 ns | 2.77 ns (ss_cold) | extracted chain, other blocks schematic | met |
 | exit_a, edges missing or extra after cal_busy falls | calib_a | 0 | 0 at every corner | extracted chain, other blocks schematic | met |
 | exit_b | calib_b | 0 | 0 (tt) | extracted chain, other blocks schematic | met |
-| bias_ratio_n, NMOS current, range B over A | bias | 0.45 to 0.55 | 0.505 to 0.522 | schematic | met |
-| bias_ratio_p, PMOS current, range B over A | bias | 0.4 to 0.7 | 0.527 to 0.566 | schematic | met |
-| bias_settle, rails within 0.5 mV after a range change | bias | at most 1000 ns | 127 ns (ss) | schematic | met |
+| bias_ratio_n, NMOS current, range B over A | bias | 0.45 to 0.55 | 0.523 to 0.545 | schematic | met |
+| bias_ratio_p, PMOS current, range B over A | bias | 0.4 to 0.7 | 0.544 to 0.590 | schematic | met |
+| bias_settle, rails within 0.5 mV after a range change | bias | at most 1000 ns | 217 ns (ss) | schematic | met |
 | launch_offset, launch_ref one period after launch | launch | within 5 ps | -1.72 ps (ss_cold) | schematic | met |
 | launch_edges, runts or lost edges at mode changes | launch | 0 | 0 at every corner | schematic | met |
 | tree_select, all 64 codes through the tree alone | tree | 0 | 0 at every corner | schematic | met |
@@ -133,11 +133,17 @@ Rows of the project's own configurations, for the design review:
 | tree_spread_mismatch, the same over three mismatch samples | tree_delay | at most 56 ps | 44 ps (tt, sample 3) | schematic | met |
 | chain_dnl (signoff/delay_chain.toml), DNL of the drawn chain over both ranges | chain | at most 0.5 LSB | 0.013 LSB (ff) | extracted chain, other blocks schematic | met, SIGNOFF PASS with DRC, LVS and the layout fault |
 
-The chain prints its rise-minus-fall span. In the CI run of 2fb1902
-(extracted chain) its magnitude was at most 103 ps in range A and 105 ps
-in range B without mismatch (ss_cold, 1.08 V), and 181 ps in range B on
-mismatch sample 2 at ff, under 0.5% of duty at code 63. After a range
-change, wait 0.2 us (the bias settling time, rounded up) before pulsing
+The chain prints its rise-minus-fall span, which moves the duty at code 63
+from that at code 0 by the span over the period. In the clean-clone CI
+run of 4dbe5cb (extracted chain) its magnitude was at most 97 ps in range
+A (ss_cold, 1.08 V) and 158 ps in range B (ff, 1.32 V) without mismatch,
+1.9% and 1.6% of duty, and with mismatch at ff 132 ps in range A (sample
+2, 2.6%) and 370 ps in range B (sample 3, 3.7% of the 100 MHz period).
+Before the supply shunt (CI run of 2fb1902) the figures were 103 and 105
+ps without mismatch and 181 ps in range B on sample 2 at ff (1.8%). The
+duty rows run range A without mismatch; duty in
+range B with mismatch has not been run. After a range change, wait 0.3
+us (the bias settling time of 217 ns, rounded up) before pulsing
 cal_start.
 
 The FSM reads the arbiter on a rising clk edge, so the read does not move
@@ -162,40 +168,44 @@ printed 37.5 s against 18.8 s of user and system time (design notes,
 Bench CPU figures are elapsed time). Under CI's load the per-bench
 figures are therefore high, and they add up to more than the total.
 
-From the clean-clone run of commit 190de64 on 2026-12-24:
+From the clean-clone run of commit 4dbe5cb on 2026-12-25:
 
 | Bench | Runs | cpu_s in all (elapsed analysis time) | Longest run, s |
 |---|---|---|---|
-| calib_a | 4 | 5,339 | 1,699 (ff) |
-| model | 4 | 2,638 | 708 (ff) |
-| duty | 4 | 2,379 | 826 (ff) |
-| function | 4 | 2,162 | 677 (ff) |
-| linearity_b | 22 | 2,083 | 123 (ss_cold) |
-| calib_b | 1 | 1,980 | 1,980 (tt) |
-| linearity_a | 22 | 1,746 | 126 (ss_cold, 1.08 V) |
-| tree_delay, with three mismatch samples | 7 | 1,621 | 253 (ff) |
-| chain (signoff/delay_chain.toml) | 4 | 1,074 | 299 (ss_cold) |
-| chain_ratio | 8 | 499 | 83 (ff, 1.32 V) |
-| bias | 4 | 390 | 103 (ss) |
-| power | 1 | 384 | 384 (tt) |
-| launch | 4 | 384 | 107 (tt) |
-| tree | 4 | 361 | 199 (ss_cold) |
-| supply | 1 | 162 | 162 (tt) |
-| flow | 1 | 101 | 101 |
-| logic | 1 | 1 | 1 |
-| out_buffer_pmos_width (planted fault, model bench) | 4 | 1,906 | 545 (ss_cold) |
-| swap_tree_taps (planted fault, tree bench) | 4 | 387 | 209 (ss_cold) |
-| cal_start_restart (planted fault, logic bench) | 1 | 1 | 1 |
+| calib_a | 4 | 4,539 | 1,421 (ff) |
+| model | 4 | 2,200 | 651 (ff) |
+| linearity_b | 22 | 1,961 | 106 (ff, sample 6) |
+| duty | 4 | 1,951 | 678 (ff) |
+| function | 4 | 1,781 | 563 (ff) |
+| calib_b | 1 | 1,601 | 1,601 (tt) |
+| linearity_a | 22 | 1,500 | 80 (ff, sample 3) |
+| tree_delay, with three mismatch samples | 7 | 1,176 | 183 (ff) |
+| chain (signoff/delay_chain.toml) | 4 | 873 | 248 (ff) |
+| chain_ratio | 8 | 442 | 74 (ff, 1.32 V) |
+| power | 1 | 292 | 292 (tt) |
+| bias | 4 | 283 | 73 (ff) |
+| tree | 4 | 274 | 143 (ss_cold) |
+| supply | 1 | 255 | 255 (tt) |
+| launch | 4 | 214 | 55 (ff) |
+| flow | 1 | 72 | 72 |
+| logic | 1 | under 1 | under 1 |
+| out_buffer_pmos_width (planted fault, model bench) | 4 | 1,397 | 386 (ff) |
+| swap_tree_taps (planted fault, tree bench) | 4 | 270 | 146 (ss_cold) |
+| cal_start_restart (planted fault, logic bench) | 1 | under 1 | under 1 |
 | chain's layout fault (signoff/delay_chain.toml) | 1 | no cpu_s | |
-| **Total**, every tool, user and system time of `make test` | | **24,121 CPU-s** (24,040 user, 81 system) | |
+| **Total**, every tool, user and system time of `make test` | | **19,550 CPU-s** (19,476 user, 74 system) | |
 
-That run took 3,496 s (58 minutes) of wall time on 8 cores, against the
-aim of 30 minutes; the clean-clone run of commit 3dca9d5 took 3,958 s,
-and that of d8b3d49, with the same benches, 3,430 s and 24,415 CPU-s.
-The total is 2,121 CPU-s over the budget of 22,000, so signoff/pending
-lists it (`ci_cpu_budget`) with the three attempts recorded in the design
-notes. Divided by 2 the total is 12,060 s, 201 minutes: a 2-core machine,
-with its 120 minutes for CI, would not land this run.
+That run took 2,833 s (47 minutes) of wall time on 8 cores, against the
+aim of 30 minutes. Its total is 2,450 CPU-s under the budget of 22,000,
+where the clean-clone run of 190de64 took 24,121 CPU-s and 3,496 s. The
+benches did not get cheaper between the two: linearity_a and function at
+tt, run side by side on this machine from clones of 190de64 and 4dbe5cb,
+took 815 and 448 s of user time on 190de64 against 835 and 461 s on
+4dbe5cb. The fall is not in the benches but in the machine that ran
+them or its load, so signoff/pending keeps `ci_cpu_budget` open with
+both figures. Divided by 2 the total is
+9,775 s, 163 minutes: a 2-core machine, with its 120 minutes for CI,
+would not land this run.
 
 The model bench runs its block simulations side by side, so it can use
 more than one core, and signoff starts the runs in the order of the
