@@ -60,6 +60,17 @@ meas tran tap0_delay trig v(clk) val=0.54 rise=3 targ v(tap0) val=0.54 rise=LAST
 meas tran tap63_delay trig v(clk) val=0.54 rise=3 targ v(tap63) val=0.54 rise=LAST
 set a_low_0 = "$&tap0_delay"
 set a_low_63 = "$&tap63_delay"
+* tap 63 must rise as often as tap 0, or its last rise is an earlier edge's
+let n1 = length(time) - 1
+let n2 = length(time) - 2
+let h0 = v(tap0) gt 0.54
+let h63 = v(tap63) gt 0.54
+let d0 = h0[1,$&n1] - h0[0,$&n2]
+let d63 = h63[1,$&n1] - h63[0,$&n2]
+let rises0 = floor(mean(d0 gt 0)*n1 + 0.5)
+let rises63 = floor(mean(d63 gt 0)*n1 + 0.5)
+let short = rises0 - rises63
+set a_low_short = "$&short"
 * print this analysis time before reset clears it; the script adds the prints
 rusage all
 
@@ -71,6 +82,17 @@ meas tran tap0_delay trig v(clk) val=0.66 rise=3 targ v(tap0) val=0.66 rise=LAST
 meas tran tap63_delay trig v(clk) val=0.66 rise=3 targ v(tap63) val=0.66 rise=LAST
 set a_high_0 = "$&tap0_delay"
 set a_high_63 = "$&tap63_delay"
+* tap 63 must rise as often as tap 0, or its last rise is an earlier edge's
+let n1 = length(time) - 1
+let n2 = length(time) - 2
+let h0 = v(tap0) gt 0.66
+let h63 = v(tap63) gt 0.66
+let d0 = h0[1,$&n1] - h0[0,$&n2]
+let d63 = h63[1,$&n1] - h63[0,$&n2]
+let rises0 = floor(mean(d0 gt 0)*n1 + 0.5)
+let rises63 = floor(mean(d63 gt 0)*n1 + 0.5)
+let short = rises0 - rises63
+set a_high_short = "$&short"
 rusage all
 
 * range B at 1.32 V
@@ -81,6 +103,17 @@ meas tran tap0_delay trig v(clk) val=0.66 rise=3 targ v(tap0) val=0.66 rise=LAST
 meas tran tap63_delay trig v(clk) val=0.66 rise=3 targ v(tap63) val=0.66 rise=LAST
 set b_high_0 = "$&tap0_delay"
 set b_high_63 = "$&tap63_delay"
+* tap 63 must rise as often as tap 0, or its last rise is an earlier edge's
+let n1 = length(time) - 1
+let n2 = length(time) - 2
+let h0 = v(tap0) gt 0.66
+let h63 = v(tap63) gt 0.66
+let d0 = h0[1,$&n1] - h0[0,$&n2]
+let d63 = h63[1,$&n1] - h63[0,$&n2]
+let rises0 = floor(mean(d0 gt 0)*n1 + 0.5)
+let rises63 = floor(mean(d63 gt 0)*n1 + 0.5)
+let short = rises0 - rises63
+set b_high_short = "$&short"
 rusage all
 
 * range B at 1.08 V
@@ -91,6 +124,17 @@ meas tran tap0_delay trig v(clk) val=0.54 rise=3 targ v(tap0) val=0.54 rise=LAST
 meas tran tap63_delay trig v(clk) val=0.54 rise=3 targ v(tap63) val=0.54 rise=LAST
 let b_low_0 = tap0_delay
 let b_low_63 = tap63_delay
+* tap 63 must rise as often as tap 0, or its last rise is an earlier edge's
+let n1 = length(time) - 1
+let n2 = length(time) - 2
+let h0 = v(tap0) gt 0.54
+let h63 = v(tap63) gt 0.54
+let d0 = h0[1,$&n1] - h0[0,$&n2]
+let d63 = h63[1,$&n1] - h63[0,$&n2]
+let rises0 = floor(mean(d0 gt 0)*n1 + 0.5)
+let rises63 = floor(mean(d63 gt 0)*n1 + 0.5)
+let short = rises0 - rises63
+set b_low_short = "$&short"
 
 * change over the mean, shift per mV of vdd, and 10 mV of ripple in LSB
 * The LSB is the mean tap-0 to tap-63 span over 63 at the two supply ends.
@@ -112,18 +156,25 @@ let tap63_low_ns = a_low_63*1e9
 let tap63_high_ns = a_high_63*1e9
 let tap63_b_low_ns = b_low_63*1e9
 let tap63_b_high_ns = b_high_63*1e9
-echo "tap63_low_ns = $&tap63_low_ns"
-echo "tap63_high_ns = $&tap63_high_ns"
-echo "tap63_change_pct = $&tap63_change_pct"
-echo "tap63_b_low_ns = $&tap63_b_low_ns"
-echo "tap63_b_high_ns = $&tap63_b_high_ns"
-echo "tap63_b_change_pct = $&tap63_b_change_pct"
-echo "shift_a_ps_per_mv = $&shift_a_ps_per_mv"
-echo "shift_b_ps_per_mv = $&shift_b_ps_per_mv"
-echo "lsb_a_ps = $&lsb_a_ps"
-echo "lsb_b_ps = $&lsb_b_ps"
-echo "ripple_a_lsb = $&ripple_a_lsb"
-echo "ripple_b_lsb = $&ripple_b_lsb"
+* Print the figures only when tap 63's last rise in every window came from
+* the third clock edge; a missing figure fails the row.
+let missed = abs($a_low_short) + abs($a_high_short) + abs($b_high_short) + abs($b_low_short)
+if missed = 0
+  echo "tap63_low_ns = $&tap63_low_ns"
+  echo "tap63_high_ns = $&tap63_high_ns"
+  echo "tap63_change_pct = $&tap63_change_pct"
+  echo "tap63_b_low_ns = $&tap63_b_low_ns"
+  echo "tap63_b_high_ns = $&tap63_b_high_ns"
+  echo "tap63_b_change_pct = $&tap63_b_change_pct"
+  echo "shift_a_ps_per_mv = $&shift_a_ps_per_mv"
+  echo "shift_b_ps_per_mv = $&shift_b_ps_per_mv"
+  echo "lsb_a_ps = $&lsb_a_ps"
+  echo "lsb_b_ps = $&lsb_b_ps"
+  echo "ripple_a_lsb = $&ripple_a_lsb"
+  echo "ripple_b_lsb = $&ripple_b_lsb"
+else
+  echo "error: tap 63 rose fewer times than tap 0 in a window (range A $a_low_short at 1.08 V, $a_high_short at 1.32 V; range B $b_low_short at 1.08 V, $b_high_short at 1.32 V), so its last rise is not the third edge's"
+end
 rusage all
 .endc
 .end

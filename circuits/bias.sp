@@ -1,8 +1,9 @@
 * todtap starve bias
 
 * The reference pin is the NMOS diode itself and doubles as the vbn rail of the
-* NMOS starve gates. Every device of the mirrors has the starve devices' length,
-* so the ratios hold over process and temperature.
+* NMOS starve gates. Every device of the starve mirrors has the starve devices'
+* length, so the ratios hold over process and temperature. The supply shunt's
+* own mirror is long instead, because it is matched only to itself.
 .subckt bias vbn range_b vbp vdd vss
 
 * range select, inverted for the unit's gate switch
@@ -35,7 +36,8 @@ xpd vbp vbp vdd vdd sg13_lv_pmos w=0.84u l=0.13u
 * at tt and 1.2 V. The starve current then falls as vdd rises, against the fixed
 * part of the step, which falls with vdd (design notes, supply row).
 xsr vdd shunt_gate vss rhigh w=0.5u l=60u
-* long devices for matching
+* long devices for matching; with the resistor the diode's width sets the
+* shunt's share and its slope with vdd (design notes, Tap-63 delay over supply)
 xsd shunt_gate shunt_gate vss vss sg13_lv_nmos w=2u l=2u
 * twice the resistor's current
 xss vbn shunt_gate vss vss sg13_lv_nmos w=4u l=2u

@@ -1857,3 +1857,34 @@ Fix: none yet. The duty rows hold range A without mismatch, and the
 model's duty rows, every code in both ranges, are nominal; no bench runs
 duty in range B with mismatch. The figures are printed by the linearity
 benches in every CI run.
+
+Range-change wait shorter than the settling time
+------------------------------------------------
+
+Failure: the README and the datasheet told the user to wait 0.2 us after
+a change of range_b, but in the clean-clone CI run of 4dbe5cb the bias
+bench gave a settling time of up to 217 ns (ss), against 127 ns before
+the supply shunt.
+
+Cause: the shunt lowers the starve reference, so the mirror's diodes
+(now 0.42 and 0.84 um) carry less current and charge the rails' 1 pF
+decoupling more slowly; the wait was not updated with the bias.
+
+Fix: the wait is now 0.3 us, the settling time rounded up, in both
+documents. The bias_settle row (at most 1000 ns) holds.
+
+Supply bench edge count
+-----------------------
+
+Failure: none seen; found by reading the supply bench. It times tap 63 at
+its last rise in each window, which is the third clock edge's only if
+that edge reaches tap 63 before the window ends. A window too short for
+the line would time the second edge's rise and give a delay about one
+period short, with no error.
+
+Fix: after each transient the deck counts the rises of tap 0 and tap 63
+and prints no figure, so the row is not measured and fails, unless the
+counts agree in all four windows. ``signoff sim signoff/todtap.toml supply
+--corner tt`` gave the same figures as before (7.3423 %), and a copy with
+range A's 1.08 V window cut to 18 ns, run once and not kept, printed the
+error and failed the row.
