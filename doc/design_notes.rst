@@ -1866,9 +1866,10 @@ a change of range_b, but in the clean-clone CI run of 4dbe5cb the bias
 bench gave a settling time of up to 217 ns (ss), against 127 ns before
 the supply shunt.
 
-Cause: the shunt lowers the starve reference, so the mirror's diodes
-(now 0.42 and 0.84 um) carry less current and charge the rails' 1 pF
-decoupling more slowly; the wait was not updated with the bias.
+Cause: the wait was not updated with the bias. The slower settling is
+most likely the lower current in the mirror's diodes (the shunt takes
+about half of the reference at tt), which charge the rails' decoupling
+more slowly; that was not checked on its own.
 
 Fix: the wait is now 0.3 us, the settling time rounded up, in both
 documents. The bias_settle row (at most 1000 ns) holds.
