@@ -214,7 +214,9 @@ drawn layout, a capacitance-only extraction made by Magic, and every other
 block is its hand-written schematic. Model figures come from the timed
 SystemVerilog model, with delays taken from those views at the same
 corner. Unless a row says otherwise, the figures come from the clean-clone CI run of commit 4dbe5cb on 2026-12-25, and
-the worst corner is given.
+the worst corner is given. The clean-clone run of 4cb7728, with the same
+circuits, gave the same figures to the digits given here except dnl_b,
+0.0094 LSB at ff.
 
 .. list-table::
    :header-rows: 1

@@ -55,7 +55,12 @@ planted fault was caught in that run, and both configurations ended in
 SIGNOFF PASS. That commit has the bias's supply shunt (design notes,
 Tap-63 delay over supply), which moved the spans, the duty and the
 mismatch figures from those of the clean-clone run of 190de64, the run
-before it. The delay chain with its replica
+before it. The clean-clone run of 4cb7728 on 2026-12-25, whose only
+change to a bench is the supply bench's edge count (design notes, Supply
+bench edge count), was also green with both configurations in SIGNOFF
+PASS and gave the same figures to the digits given here, except dnl_b at
+ff, 0.009 against 0.008 LSB, with no circuit changed; it took 19,856
+CPU-s (19,783 user, 73 system) and 2,858 s. The delay chain with its replica
 head is simulated from its drawn layout: a capacitance-only extraction made
 by Magic with the parallel fingers of each device merged. Every other
 block is its hand-written schematic. Each bench runs at every corner (tt;
