@@ -40,7 +40,8 @@ Ports
        55 %
    * - iref
      - input
-     - reference current, 20 uA into the pin
+     - reference current, 20 uA into the pin. Every figure is for 20 uA
+       with 1 Mohm in parallel at the pin
    * - sel[5:0]
      - input
      - tap select
@@ -83,7 +84,9 @@ The supply bench times tap 63 from the clock's rising edge at 1.08 and
 1.32 V in both ranges at tt (launch block and extracted chain, loaded by
 the schematic tree). Supply ripple moves the edge by the shift per mV
 below, and the last column gives what 10 mV of ripple does in LSB, with
-the step taken as the tap-0 to tap-63 span over 63.
+the step taken as the tap-0 to tap-63 span over 63. iref is 20 uA with
+1 Mohm in parallel at the pin. A stiffer source gives a larger change over
+supply.
 
 .. list-table::
    :header-rows: 1
@@ -174,8 +177,9 @@ edges, so it must not clock your timer. A cal_start while cal_busy is high
 is ignored. rst_n during a calibration returns the FSM to idle, with
 cal_mode low and taps cleared to 0. The launch block returns to passing
 clk only while clk and its launch rail are low, so it launches no runt,
-and edges already in the line leave it within one line span (at most
-13 ns in range A). From then on edge_out follows sel.
+and edges already in the line leave it within one line span. The span is
+longest on fast transistors at 125 C and 1.32 V, and in range A it exceeds
+13 ns there. From then on edge_out follows sel.
 
 If the whole line is shorter than one period, the search finds every tap
 early and returns 63. A code of 63 therefore means that the line spans at
@@ -195,8 +199,12 @@ Reset and power-up
 ------------------
 
 The launch divider clears itself over the first two periods after power-up,
-so edge_out is valid from the third rising clk edge. rst_n clears the FSM
-at once (taps 0, cal_busy and cal_mode low, sel_tree equal to sel). The FSM
+but edge_out is not valid until iref has charged the bias rails, and their
+decoupling makes that take many clock periods. After a fast supply ramp
+edge_out gives no edges until well past the third rising clk edge. This
+settling time has not been measured, so wait for it before you use
+edge_out or pulse cal_start. rst_n clears the FSM at once (taps 0,
+cal_busy and cal_mode low, sel_tree equal to sel). The FSM
 leaves reset on the second rising clk edge after rst_n rises, and a
 cal_start sampled on any later rising edge starts a calibration. rst_n
 does not gate edge_out: outside calibration sel reaches the tree at once,

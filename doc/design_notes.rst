@@ -1889,3 +1889,31 @@ counts agree in all four windows. ``signoff sim signoff/todtap.toml supply
 --corner tt`` gave the same figures as before (7.3423 %), and a copy with
 range A's 1.08 V window cut to 18 ns, run once and not kept, printed the
 error and failed the row.
+
+Statements on power-up, line span and reference source
+------------------------------------------------------
+
+Failure: three statements in the README and the datasheet did not hold
+under conditions that the specification allows, though no row is missed.
+edge_out was said to be valid from the third clk edge after power-up, but
+a whole-macro run at tt with vdd and iref ramped from zero in 20 ns gave
+no edge_out edge by 62 ns, with vbn at 0.39 V against 0.636 V settled.
+The line span was given as at most 13 ns in range A, but on fast
+transistors at 125 C and 1.32 V range A spans 15.3 ns. iref was given as
+20 uA alone, but every bench adds 1 Mohm at the pin, and at tt a stiff
+20 uA source gave a range-A change over supply of 9.4 % against 7.7 %
+with the 1 Mohm. These runs were made outside the project's benches and
+are not kept.
+
+Cause: every bench that times an edge starts from the operating point
+with the bias settled, and the bias bench, which ramps vdd and iref from
+zero, measures its settling only after a change of range_b, so no figure
+shows the rails charging from iref after power-up. The 13 ns is the
+span_a_max row at the four CI corners, where ff is cold. The supply shunt
+takes a share of the reference, so the source's impedance moves every
+delay.
+
+Fix: both documents now say that edge_out is not valid until the bias
+rails have charged, that this time has not been measured, that the span
+exceeds 13 ns on fast transistors at 125 C and 1.32 V, and that every
+figure is for 20 uA with 1 Mohm in parallel at the pin.

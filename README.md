@@ -223,7 +223,7 @@ tree's timing transients run only in `make tree-timing`, outside CI.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | clk | input | timer clock, 50% duty, 200 MHz in range A, 100 MHz in range B |
-| iref | input | reference current, 20 uA into the pin |
+| iref | input | reference current, 20 uA into the pin. Every figure is for 20 uA with 1 Mohm in parallel at the pin |
 | sel[5:0] | input | tap select |
 | range_b | input | 0 selects range A, 1 selects range B |
 | cal_start | input | one-cycle pulse, synchronous to clk, starts a calibration |
@@ -235,13 +235,17 @@ tree's timing transients run only in `make tree-timing`, outside CI.
 After a change of range_b, wait for the bias to settle (see the bias figure
 in the results) before you pulse cal_start. A change of sel can glitch
 edge_out for one period. If the whole line is shorter than one period, the
-calibration returns 63. edge_out is valid from the third clk edge after
-power-up, because the launch divider clears itself over the first two
-periods. A calibration takes 23 clock cycles from the edge that samples
-cal_start to the fall of cal_busy. rst_n during a calibration returns the
+calibration returns 63. The launch divider clears itself over the first
+two clk periods after power-up, but edge_out is not valid until iref has
+charged the bias rails, and their decoupling makes that take many clock
+periods. After a fast supply ramp edge_out gives no edges until well past
+the third clk edge. This settling time has not been measured, so wait for
+it before you use edge_out or pulse cal_start. A calibration takes 23
+clock cycles from the edge that samples cal_start to the fall of cal_busy. rst_n during a calibration returns the
 FSM to idle, and the launch block returns to passing clk only while clk and
 launch are low, so no runt is launched. Edges already in the line then
-leave it within one line span (at most 13 ns in range A).
+leave it within one line span. The span is longest on fast transistors at
+125 C and 1.32 V, and in range A it exceeds 13 ns there.
 
 ## Using the project
 
