@@ -1506,7 +1506,10 @@ four runs at once): 815 and 448 s of user time on 190de64, 835 and 461 s
 on 4dbe5cb. The benches cost the same, so the 4,571 CPU-s between the
 two CI runs come from the machine or its load, which were not recorded
 for the earlier run. The row stays open: the same benches held the
-budget on one machine and missed it on another.
+budget on one machine and missed it on another. The clean-clone run of
+b94dad1, with no bench changed since 4cb7728 (19,856 CPU-s), took 26,327
+CPU-s (26,234 user, 93 system) and 3,736 s, and every bench's printed
+cpu_s rose by 12 to 47 % against the run of 4dbe5cb.
 
 Open items not printed by CI
 ----------------------------

@@ -254,12 +254,13 @@ table.
        four-channel version, with no cap on one run. A 2-core machine
        cannot land CI.
      - ``.ci/run`` prints the CPU time of every tool it starts, and the
-       README's CPU table, from the clean-clone run of 4dbe5cb, lists each
+       README's CPU table, from the clean-clone run of b94dad1, lists each
        bench's runs and printed cpu_s, the planted faults, a Total and the
        wall time. The printed cpu_s are elapsed analysis times (design
        notes, Bench CPU figures are elapsed time). The Total was 24,121
-       CPU-s in the run of 190de64 and 19,550 in that of 4dbe5cb, with
-       benches of the same cost, so it stands in signoff/pending.
+       CPU-s in the run of 190de64, 19,550 in that of 4dbe5cb and 26,327
+       in that of b94dad1, with benches of the same cost, so it stands in
+       signoff/pending.
    * - R24
      - The function bench cannot also carry the duty rows. Its two-cycle
        bursts give two rises of edge_out per code where the duty script

@@ -60,7 +60,10 @@ change to a bench is the supply bench's edge count (design notes, Supply
 bench edge count), was also green with both configurations in SIGNOFF
 PASS and gave the same figures to the digits given here, except dnl_b at
 ff, 0.009 against 0.008 LSB, with no circuit changed; it took 19,856
-CPU-s (19,783 user, 73 system) and 2,858 s. The delay chain with its replica
+CPU-s (19,783 user, 73 system) and 2,858 s. The clean-clone run of
+b94dad1, which changes only documents, was green with both configurations
+in SIGNOFF PASS and gives the CPU table below. Its figures were not
+compared with the ones here. The delay chain with its replica
 head is simulated from its drawn layout: a capacitance-only extraction made
 by Magic with the parallel fingers of each device merged. Every other
 block is its hand-written schematic. Each bench runs at every corner (tt;
@@ -173,44 +176,46 @@ printed 37.5 s against 18.8 s of user and system time (design notes,
 Bench CPU figures are elapsed time). Under CI's load the per-bench
 figures are therefore high, and they add up to more than the total.
 
-From the clean-clone run of commit 4dbe5cb on 2026-12-25:
+From the clean-clone run of commit b94dad1 on 2026-12-25:
 
 | Bench | Runs | cpu_s in all (elapsed analysis time) | Longest run, s |
 |---|---|---|---|
-| calib_a | 4 | 4,539 | 1,421 (ff) |
-| model | 4 | 2,200 | 651 (ff) |
-| linearity_b | 22 | 1,961 | 106 (ff, sample 6) |
-| duty | 4 | 1,951 | 678 (ff) |
-| function | 4 | 1,781 | 563 (ff) |
-| calib_b | 1 | 1,601 | 1,601 (tt) |
-| linearity_a | 22 | 1,500 | 80 (ff, sample 3) |
-| tree_delay, with three mismatch samples | 7 | 1,176 | 183 (ff) |
-| chain (signoff/delay_chain.toml) | 4 | 873 | 248 (ff) |
-| chain_ratio | 8 | 442 | 74 (ff, 1.32 V) |
-| power | 1 | 292 | 292 (tt) |
-| bias | 4 | 283 | 73 (ff) |
-| tree | 4 | 274 | 143 (ss_cold) |
-| supply | 1 | 255 | 255 (tt) |
-| launch | 4 | 214 | 55 (ff) |
-| flow | 1 | 72 | 72 |
-| logic | 1 | under 1 | under 1 |
-| out_buffer_pmos_width (planted fault, model bench) | 4 | 1,397 | 386 (ff) |
-| swap_tree_taps (planted fault, tree bench) | 4 | 270 | 146 (ss_cold) |
+| calib_a | 4 | 5,578 | 1,769 (ff) |
+| duty | 4 | 2,802 | 970 (ff) |
+| linearity_b | 22 | 2,744 | 148 (ff, 1.32 V) |
+| model | 4 | 2,533 | 731 (ff) |
+| function | 4 | 2,491 | 790 (ff) |
+| linearity_a | 22 | 2,113 | 114 (ff, sample 2) |
+| calib_b | 1 | 2,072 | 2,072 (tt) |
+| tree_delay, with three mismatch samples | 7 | 1,723 | 265 (ff) |
+| chain (signoff/delay_chain.toml) | 4 | 974 | 278 (ff) |
+| chain_ratio | 8 | 624 | 106 (ff, 1.32 V) |
+| bias | 4 | 410 | 110 (ss) |
+| power | 1 | 401 | 401 (tt) |
+| tree | 4 | 389 | 218 (ss_cold) |
+| supply | 1 | 364 | 364 (tt) |
+| launch | 4 | 293 | 76 (tt) |
+| flow | 1 | 101 | 101 |
+| logic | 1 | 1 | 1 |
+| out_buffer_pmos_width (planted fault, model bench) | 4 | 1,743 | 491 (ff) |
+| swap_tree_taps (planted fault, tree bench) | 4 | 335 | 177 (ss_cold) |
 | cal_start_restart (planted fault, logic bench) | 1 | under 1 | under 1 |
 | chain's layout fault (signoff/delay_chain.toml) | 1 | no cpu_s | |
-| **Total**, every tool, user and system time of `make test` | | **19,550 CPU-s** (19,476 user, 74 system) | |
+| **Total**, every tool, user and system time of `make test` | | **26,327 CPU-s** (26,234 user, 93 system) | |
 
-That run took 2,833 s (47 minutes) of wall time on 8 cores, against the
-aim of 30 minutes. Its total is 2,450 CPU-s under the budget of 22,000,
-where the clean-clone run of 190de64 took 24,121 CPU-s and 3,496 s. The
-benches did not get cheaper between the two: linearity_a and function at
-tt, run side by side on this machine from clones of 190de64 and 4dbe5cb,
-took 815 and 448 s of user time on 190de64 against 835 and 461 s on
-4dbe5cb. The fall is not in the benches but in the machine that ran
-them or its load, so signoff/pending keeps `ci_cpu_budget` open with
-both figures. Divided by 2 the total is
-9,775 s, 163 minutes: a 2-core machine, with its 120 minutes for CI,
-would not land this run.
+That run took 3,736 s (62 minutes) of wall time on 8 cores, against the
+aim of 30 minutes, and its total is 4,327 CPU-s over the budget of
+22,000. No bench changed after 4cb7728, whose clean-clone run took 19,856
+CPU-s and 2,858 s (4dbe5cb's took 19,550 CPU-s and 2,833 s), yet the
+total rose by 33 % and every bench's cpu_s by 12 to 47 % against 4dbe5cb's
+table, so the rise is in the machine that ran it or its load and not in
+the benches. The clean-clone run of 190de64
+took 24,121 CPU-s and 3,496 s. Earlier, linearity_a and function at tt,
+run side by side on one machine from clones of 190de64 and 4dbe5cb, took
+815 and 448 s of user time on 190de64 against 835 and 461 s on 4dbe5cb.
+signoff/pending keeps `ci_cpu_budget` open with these figures. Divided by
+2 the total is 13,164 s, 219 minutes: a 2-core machine, with its 120
+minutes for CI, would not land this run.
 
 The model bench runs its block simulations side by side, so it can use
 more than one core, and signoff starts the runs in the order of the
