@@ -208,8 +208,9 @@ cal_busy and cal_mode low, sel_tree equal to sel). The FSM
 leaves reset on the second rising clk edge after rst_n rises, and a
 cal_start sampled on any later rising edge starts a calibration. rst_n
 does not gate edge_out: outside calibration sel reaches the tree at once,
-and the function bench, with reset released at 0.7 ns and the first clock
-edge at 4 ns, lost no edge at any corner.
+and the function bench, which starts from its operating point with the
+bias settled, released reset at 0.7 ns and lost no edge from the first
+clock edge at 4 ns at any corner.
 
 Specification rows
 ------------------
